@@ -1,0 +1,53 @@
+# pulley-bias build and test
+
+PINS := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 spicelib==1.6.4 pytest==9.2.0
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all venv tables budget array test pytest signoff wake clean
+
+all: tables budget
+
+# Create the Python environment
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet $(PINS)
+	touch $@
+
+# Build gm/ID and delay tables from ngspice sweeps
+tables: venv
+	$(PY) -m pulley.tables build/tables
+
+# Print the error budget and the balance prediction
+budget: venv
+	$(PY) -m pulley.budget
+
+# Type out the bench array
+array:
+	python3 benches/gen_array.py benches/pb_array.spice
+
+# Run the unit tests, then sign-off on every configuration
+test: pytest signoff
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
+
+# Run the typical wake-up and plot it
+wake: venv
+	signoff sim signoff/pulley_bias.toml wake --corner tt
+	MPLBACKEND=Agg $(PY) -m pulley.plots wake build/signoff/pulley_bias.sim.wake/spec/wake/tt doc/wake_tt.png
+
+clean:
+	rm -rf build

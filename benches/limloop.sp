@@ -1,0 +1,30 @@
+pulley-bias limit loop gain
+.include ../cells/pb_core.spice
+.include pb_bitcell.spice
+.include pb_array.spice
+.param cwell=50p
+
+* Supplies, array on its own rail
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+
+* Detector well held low, so DETECT sits above REF and the limit stage holds the well
+* The loop is broken at the limit stage's sense input.
+xlimit vdd 0 en vpw 0 lims pb_core
+xarray vdda 0 vpw pb_array
+climit vpw 0 {cwell}
+lbreak vpw lims 1meg
+cinject lims inject 1
+vinject inject 0 0 ac 1
+
+.control
+set num_threads=1
+save v(vpw) v(lims) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim)
+op
+let well = v(vpw)
+echo "limit_vpw_v = $&well"
+ac dec 40 100 100meg
+write limloop.raw
+.endc
+.end

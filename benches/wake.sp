@@ -1,0 +1,28 @@
+pulley-bias wake-up from EN
+.include ../cells/pb_core.spice
+.include ../cells/pulley_bias.spice
+.include pb_bitcell.spice
+.include pb_array.spice
+
+* Supplies, array on its own rail
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+
+* EN, 1 ns edges through 100 Ohm
+ven en_src 0 pulse(0 {vdd} 1u 1n 1n 40u 80u)
+ren en_src en 100
+cen en 0 5f
+
+* Generator and well load
+xdut vdd 0 en vpw pulley_bias
+xarray vdda 0 vpw pb_array
+cwell vpw 0 50p
+.ic v(vpw)=0
+
+.control
+set num_threads=1
+save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.ref) v(xdut.xcore.vlim)
+tran 5n 25u 0 10n
+write wake.raw
+.endc
+.end

@@ -1,0 +1,25 @@
+* pb_core well-bias generator core
+.subckt pb_core VDD VSS EN VPW PWS LIMS
+
+* Sequencing and bias
+xctl VDD VSS EN bias_ok nbias en en_b run run_b hold_g pb_ctl
+xbias VDD VSS en en_b nbias pbias bias_ok pb_bias
+xvlim VDD VSS en en_b pbias vlim pb_vlim
+
+* Sense
+xref VDD VSS en en_b ref pb_ref
+xdet VDD VSS en en_b nbias pbias PWS detect pb_det
+
+* Drive
+xota VDD VSS run run_b nbias pbias detect ref vlim out LIMS pb_ota
+xhold VSS hold_g out VPW pb_hold
+
+* Estimated wire loads
+cw_nbias nbias VSS 20f
+cw_pbias pbias VSS 20f
+cw_vlim vlim VSS 10f
+cw_ref ref VSS 10f
+cw_detect detect VSS 10f
+cw_out out VSS 20f
+cw_bias_ok bias_ok VSS 5f
+.ends pb_core

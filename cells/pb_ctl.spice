@@ -1,0 +1,56 @@
+* pb_ctl enable sequencing
+.subckt pb_ctl VDD VSS EN bias_ok nbias en en_b run run_b hold_g
+
+* EN input buffer
+xia_n enb_f EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xia_p enb_f EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xib_n en_f enb_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xib_p en_f enb_f VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* Falling-edge delay, 2 Iu into 0.1 pF gives about 45 ns
+* The delay node charges at once on a rising EN and discharges from the bias on a falling EN,
+* so the blocks stay powered until the hold switch has opened.
+xdu dly enb_f VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fast charge
+xds dly enb_f dsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ discharge switch
+xdi dsrc nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 Iu sink
+xdk dly en_b_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak keeper, holds power-down once bias is gone
+xdc dly VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF
+
+* Block enables
+xic_n en_b_i dly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xic_p en_b_i dly VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xie_n en en_b_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fans out to five blocks
+xie_p en en_b_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xif_n en_b en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xif_p en_b en VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Op-amp release, en and bias_ok
+xrn1 run_b en rn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xrn2 rn bias_ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xrp1 run_b en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrp2 run_b bias_ok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xri_n run run_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xri_p run run_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Hold switch gate, undelayed EN and bias_ok
+xhn1 hold_b en_f hn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xhn2 hn bias_ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xhp1 hold_b en_f VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhp2 hold_b bias_ok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhi_n hold_g hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the switch gate, about 0.15 pF
+xhi_p hold_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Estimated wire loads
+cw_enb_f enb_f VSS 2f
+cw_en_f en_f VSS 2f
+cw_dsrc dsrc VSS 1f
+cw_en_b_i en_b_i VSS 2f
+cw_en en VSS 10f
+cw_en_b en_b VSS 10f
+cw_rn rn VSS 1f
+cw_run_b run_b VSS 2f
+cw_run run VSS 5f
+cw_hn hn VSS 1f
+cw_hold_b hold_b VSS 2f
+cw_hold_g hold_g VSS 5f
+.ends pb_ctl

@@ -1,0 +1,84 @@
+# Error budget and balance prediction tests
+
+import math
+
+import pytest
+
+from pulley import budget
+
+
+def test_ref_term_matches_divider_mismatch_by_hand():
+    result = budget.residual_budget()
+    terms = {name: value for name, _, value in result["terms"]}
+    leg = 2.06e-2 / math.sqrt(1.0 * 620.0)
+    expected = 3 * 1.8 / 4 * math.sqrt(2) * leg
+    print(f"REF term {terms['REF divider mismatch'] * 1e3:.3f} mV, expected {expected * 1e3:.3f} mV")
+    assert terms["REF divider mismatch"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_pair_term_and_total_follow_root_sum_of_squares():
+    result = budget.residual_budget()
+    terms = {name: (kind, value) for name, kind, value in result["terms"]}
+    assert terms["Input pair offset"][1] == pytest.approx(3 * math.sqrt(2) * 3.36e-3 / 4.0)
+    random = math.sqrt(sum(value ** 2 for kind, value in terms.values() if kind == "random"))
+    systematic = sum(value for kind, value in terms.values() if kind == "systematic")
+    assert result["total"] == pytest.approx(random + systematic)
+
+
+def test_pair_degeneration_raises_the_mirror_share():
+    plain = dict(budget.DESIGN, pair_degeneration=0.0, mirror_degeneration=0.0)
+    degenerated = dict(plain, pair_degeneration=1.0)
+    share = {name: value for name, _, value in budget.residual_budget(plain)["terms"]}
+    doubled = {name: value for name, _, value in budget.residual_budget(degenerated)["terms"]}
+    key = "Mirror offset, input-referred"
+    assert doubled[key] == pytest.approx(2 * share[key])
+
+
+def test_kit_corner_shifts_match_the_sf_and_fs_parameter_files():
+    folder = budget.kit_folder()
+    assert budget.vth0_shift(folder, "sf", "nfet_01v8") == pytest.approx(-0.027)
+    assert budget.vth0_shift(folder, "sf", "pfet_01v8") == pytest.approx(-0.037)
+    assert budget.vth0_shift(folder, "fs", "nfet_01v8") == pytest.approx(0.027)
+    assert budget.vth0_shift(folder, "tt", "pfet_01v8") == 0.0
+
+
+def test_unknown_corner_raises(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.vth0_shift(budget.kit_folder(), "xx", "nfet_01v8")
+    with pytest.raises(budget.BudgetError):
+        budget.kit_folder(tmp_path)
+
+
+def test_binned_kt1_is_negative_and_pfet_larger():
+    folder = budget.kit_folder()
+    nfet, tnom = budget.binned_kt1(folder, "nfet_01v8", 2.0, 1.0)
+    pfet, _ = budget.binned_kt1(folder, "pfet_01v8", 2.0, 1.0)
+    print(f"kt1 nfet {nfet:.3f}, pfet {pfet:.3f}, tnom {tnom:g} C")
+    assert -0.5 < nfet < -0.2 and -0.6 < pfet < -0.3 and pfet < nfet
+
+
+def test_balance_at_tt_is_the_design_well_and_skew_signs_hold():
+    rows = {row["condition"]: row for row in budget.balance_prediction()["rows"]}
+    assert rows["tt 27 C"]["well"] == pytest.approx(0.2, abs=1e-9)
+
+    # a hotter die lowers the PMOS magnitude faster, so the well must rise
+    assert rows["tt 85 C"]["temperature_mv"] > 0 and rows["tt 85 C"]["well"] > 0.2
+    assert rows["tt 0 C"]["well"] < 0.2
+    assert rows["ss_cold"]["supply_mv"] == pytest.approx(0.5 * 0.16 * (1.62 - 1.8) * 1e3)
+
+
+def test_sf_skew_scales_with_the_delvto_geometry_terms():
+    folder = budget.kit_folder()
+    coefficients = budget.skew_coefficients(budget.DESIGN)
+
+    # the kit enlarges corner shifts on small devices, here W = 2 um and L = 1 um
+    nfet_scale = (0.008 * 8 / 1 + 0.992) * (0.035 * 7 / 2 + 0.965) * (0.001 * 56 / 2 + 0.999)
+    pfet_scale = (0.0230 * 8 / 1 + 0.9770) * (0.028 * 7 / 2 + 0.972) * (0.0005 * 56 / 2 + 0.9995)
+    assert coefficients["scale_nfet"] == pytest.approx(nfet_scale)
+    assert coefficients["scale_pfet"] == pytest.approx(pfet_scale)
+    skew = (budget.vth0_shift(folder, "sf", "nfet_01v8") * coefficients["scale_nfet"]
+            + budget.vth0_shift(folder, "sf", "pfet_01v8") * coefficients["scale_pfet"])
+    swing = skew / (0.5 * 0.29 + 0.5 * 0.16)
+    print(f"sf skew {skew * 1e3:.1f} mV wants {swing:.3f} V of well")
+    assert swing == pytest.approx((-0.027 * nfet_scale - 0.037 * pfet_scale) / 0.225)
+    assert swing < -0.2
