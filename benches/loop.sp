@@ -24,13 +24,20 @@ vinject inject 0 0 ac 1
 set num_threads=1
 save v(vpw) v(pws) v(xmain.detect) v(xmain.ref)
 
-* find the shift that puts the driven well at 0.2 V
-dc vshift -0.4 0.4 0.02
-meas dc shift_v when v(vpw)=0.2
-alter vshift dc = $&shift_v
-op
+* move the shift until the driven well sits at 0.2 V
+set shift = 0
+repeat 6
+  alter vshift dc = $shift
+  op
+  let error = 0.2 - v(vpw)
+  if abs(error) < 1m
+    break
+  end
+  let next = $shift + error
+  set shift = "$&next"
+end
 let well = v(vpw)
-echo "shift_v = $&shift_v"
+echo "shift_v = $shift"
 echo "loop_vpw_v = $&well"
 
 ac dec 40 100 100meg

@@ -2,13 +2,14 @@
 .subckt pb_core VDD VSS EN VPW PWS LIMS
 
 * Sequencing and bias
-xctl VDD VSS EN bias_ok nbias en en_b run run_b hold_g pb_ctl
-xbias VDD VSS en en_b nbias pbias bias_ok pb_bias
-xvlim VDD VSS en en_b pbias vlim pb_vlim
+* Block enables are named apart from EN, because SPICE node names ignore case.
+xctl VDD VSS EN bias_ok nbias block_en block_en_b run run_b hold_g pb_ctl
+xbias VDD VSS block_en block_en_b nbias pbias bias_ok pb_bias
+xvlim VDD VSS block_en block_en_b pbias vlim pb_vlim
 
 * Sense
-xref VDD VSS en en_b ref pb_ref
-xdet VDD VSS en en_b nbias pbias PWS detect pb_det
+xref VDD VSS block_en block_en_b ref pb_ref
+xdet VDD VSS block_en block_en_b nbias pbias PWS detect pb_det
 
 * Drive
 xota VDD VSS run run_b nbias pbias detect ref vlim out LIMS pb_ota

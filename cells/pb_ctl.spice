@@ -1,9 +1,9 @@
 * pb_ctl enable sequencing
-.subckt pb_ctl VDD VSS EN bias_ok nbias en en_b run run_b hold_g
+.subckt pb_ctl VDD VSS enable bias_ok nbias en en_b run run_b hold_g
 
 * EN input buffer
-xia_n enb_f EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xia_p enb_f EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xia_n enb_f enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xia_p enb_f enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xib_n en_f enb_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xib_p en_f enb_f VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -11,18 +11,18 @@ from . import tables
 
 # Design constants, sizes in um, currents in A, resistances in Ohm
 DESIGN = {
-    # op-amp first stage, with gm/ID at tt for 4 uA a side and degeneration as gm R
+    # op-amp first stage as drawn in pb_ota (lvt pair and mirror), degeneration as gm R
     # Note that degenerating the pair alone raises the mirror's input-referred share by (1 + gm R).
-    "pair_w": 4.0,
-    "pair_l": 4.0,
+    "pair_w": 40.0,
+    "pair_l": 2.0,
     "mirror_w": 8.0,
-    "mirror_l": 4.0,
+    "mirror_l": 8.0,
     "tail_current": 8e-6,
-    "pair_gm_id": 10.5,
+    "pair_gm_id": 20.0,
     "mirror_gm_id": 7.8,
-    "pair_degeneration": 1.0,
-    "mirror_degeneration": 1.0,
-    "dc_gain_db": 80.0,
+    "pair_degeneration": 2.1,
+    "mirror_degeneration": 0.0,
+    "dc_gain_db": 72.0,
     "output_swing": 0.39,
     "systematic_offset": 1e-3,
 
@@ -35,10 +35,10 @@ DESIGN = {
 
     # REF divider and its power-down header and footer
     "divider_w": 1.0,
-    "divider_l": 620.0,
+    "divider_l": 604.0,
     "divider_sheet": 325.0,
-    "ref_header_on_resistance": 2e3,
-    "ref_footer_on_resistance": 2e3,
+    "ref_header_on_resistance": 0.5e3,
+    "ref_footer_on_resistance": 0.5e3,
 
     # kit mismatch constants, mV um and % um
     "nfet_avt": 3.36,
@@ -48,7 +48,7 @@ DESIGN = {
 
     # detector devices and the weights that P1 and N1 give to the thresholds they see
     "detector_l": 1.0,
-    "detector_nfet_w": 2.0,
+    "detector_nfet_w": 4.0,
     "detector_pfet_w": 2.0,
     "weight_n0": 0.5,
     "weight_n1": 0.5,

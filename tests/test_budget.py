@@ -6,9 +6,14 @@ import pytest
 
 from pulley import budget
 
+# Fixed sizes for hand checks, apart from the design's own constants
+FIXED = dict(budget.DESIGN, pair_w=4.0, pair_l=4.0, mirror_w=8.0, mirror_l=4.0, pair_gm_id=10.5,
+             pair_degeneration=1.0, mirror_degeneration=1.0, dc_gain_db=80.0, divider_w=1.0,
+             divider_l=620.0, detector_l=1.0, detector_nfet_w=2.0, detector_pfet_w=2.0)
+
 
 def test_ref_term_matches_divider_mismatch_by_hand():
-    result = budget.residual_budget()
+    result = budget.residual_budget(FIXED)
     terms = {name: value for name, _, value in result["terms"]}
     leg = 2.06e-2 / math.sqrt(1.0 * 620.0)
     expected = 3 * 1.8 / 4 * math.sqrt(2) * leg
@@ -17,7 +22,7 @@ def test_ref_term_matches_divider_mismatch_by_hand():
 
 
 def test_pair_term_and_total_follow_root_sum_of_squares():
-    result = budget.residual_budget()
+    result = budget.residual_budget(FIXED)
     terms = {name: (kind, value) for name, kind, value in result["terms"]}
     assert terms["Input pair offset"][1] == pytest.approx(3 * math.sqrt(2) * 3.36e-3 / 4.0)
     random = math.sqrt(sum(value ** 2 for kind, value in terms.values() if kind == "random"))
@@ -69,7 +74,7 @@ def test_balance_at_tt_is_the_design_well_and_skew_signs_hold():
 
 def test_sf_skew_scales_with_the_delvto_geometry_terms():
     folder = budget.kit_folder()
-    coefficients = budget.skew_coefficients(budget.DESIGN)
+    coefficients = budget.skew_coefficients(FIXED)
 
     # the kit enlarges corner shifts on small devices, here W = 2 um and L = 1 um
     nfet_scale = (0.008 * 8 / 1 + 0.992) * (0.035 * 7 / 2 + 0.965) * (0.001 * 56 / 2 + 0.999)
