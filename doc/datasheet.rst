@@ -37,7 +37,7 @@ On a rising EN the bias starts first. The op-amp is released and the hold switch
 Performance
 -----------
 
-All figures are schematic-level ngspice runs (transistors with estimated wire loads) with the bench load: a 16 by 16 array of the bench's 6T cell on the well and 50 pF. No figure comes from an extracted layout or from the model yet. The figures at the typical corner come from ``signoff sim signoff/pulley_bias.toml BENCH --corner tt``.
+All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_bias.toml`` (transistors with estimated wire loads) with the bench load: a 16 by 16 array of the bench's 6T cell on the well and 50 pF. No figure comes from an extracted layout or from the model yet. The figures at the typical corner come from ``signoff sim signoff/pulley_bias.toml BENCH --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ At tt the bias reaches bias_ok about 0.3 us after EN, the op-amp then slews the 
 Longest hold between refreshes
 ------------------------------
 
-The longest hold is the time for the well to droop by 20 mV with EN low. At tt the droop is 3.8 mV in 10 us. The worst case is the die where the well rails high and the array's junctions leak most (fs at 1.98 V and 85 C). That figure is reported by the hold_droop_fs_hot row of ``signoff run``, and you should take the longest hold from it rather than from tt.
+The longest hold is the time for the well to droop by 20 mV with EN low. At tt the droop is 3.8 mV in 10 us, so a hold of about 50 us is possible there. The worst case is the die where the well rails high and the array's junctions leak most. In this first cut the well rails above the range at those corners, and the hold bench of ``signoff run`` measured 177 mV in 10 us at ff_hot (well at 0.43 V) and 201 mV in 10 us at fs, 1.98 V and 85 C (well at 0.45 V). The longest hold at the worst corner is therefore about 1 us until the limit stage holds the well at VLIM. Take the longest hold from the worst corner, not from tt.
 
 Known limitations
 -----------------

@@ -42,7 +42,7 @@ The figures below come from the schematic (transistor level, estimated wire load
 | Hold droop in 10 us | 3.8 mV | | hold, schematic |
 | Refresh dip | 202 mV | at most 20 mV (project row) | refresh, schematic |
 
-The refresh dip is a known failure (see `doc/design_notes.rst`). The main loop's phase margin, the corners and the detector's temperature drift are reported by `signoff run`.
+The main loop's phase margin at tt is 82, 78 and 72 degrees with 20, 50 and 100 pF (loop, schematic). At the other corners (`signoff run`, schematic) the well rails at 0 V at ss_cold and sf, as the skew asks, but rails near 0.43 V at fs and ff_hot, above the 0.40 V range, because the limit stage does not hold it at VLIM. The detector's balance drifts by about 8 mV of well per kelvin, and a refresh empties the held well. These failures and their causes are in `doc/design_notes.rst`, and every unmet row is in `signoff/pending`.
 
 ## Use
 
