@@ -147,14 +147,19 @@ def startup(folder):
     return figures
 
 
-def hold(folder):
-    plot = raw.read(os.path.join(folder, "hold.raw"))
+def enable_run(folder, name):
+    plot = raw.read(os.path.join(folder, f"{name}.raw"))
     time = plot.axis
     vpw = plot.trace("v(vpw)").real
     en = plot.trace("v(en)").real
     vdd = float(plot.trace("v(vdd)").real[-1])
     rise = measure.crossing_time(time, en, vdd / 2, "rise")
     fall = measure.crossing_time(time, en, vdd / 2, "fall", after=rise)
+    return time, vpw, en, vdd, fall
+
+
+def hold(folder):
+    time, vpw, en, vdd, fall = enable_run(folder, "hold")
     before = measure.value_at(time, vpw, fall - HOLD_LEAD_S)
     after = measure.value_at(time, vpw, fall + HOLD_TIME_S)
     droop = abs(after - before)
@@ -163,13 +168,7 @@ def hold(folder):
 
 
 def refresh(folder):
-    plot = raw.read(os.path.join(folder, "refresh.raw"))
-    time = plot.axis
-    vpw = plot.trace("v(vpw)").real
-    en = plot.trace("v(en)").real
-    vdd = float(plot.trace("v(vdd)").real[-1])
-    first = measure.crossing_time(time, en, vdd / 2, "rise")
-    fall = measure.crossing_time(time, en, vdd / 2, "fall", after=first)
+    time, vpw, en, vdd, fall = enable_run(folder, "refresh")
     again = measure.crossing_time(time, en, vdd / 2, "rise", after=fall)
     held = measure.value_at(time, vpw, again - HOLD_LEAD_S)
     after = time >= again
