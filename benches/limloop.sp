@@ -10,8 +10,10 @@ vdda vdda 0 {vdd}
 ven en 0 {vdd}
 
 * Detector well held low, so DETECT sits above REF and the limit stage holds the well
+* The detector balances near -0.4 V at sf and ss_cold, so the well is held below that.
 * The loop is broken at the limit stage's sense input.
-xlimit vdd 0 en vpw 0 lims pb_core
+xlimit vdd 0 en vpw low lims pb_core
+vlow low 0 -0.8
 xarray vdda 0 vpw pb_array
 climit vpw 0 {cwell}
 lbreak vpw lims 1meg
