@@ -62,6 +62,10 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      - 82.4 / 78.1 / 71.5 deg
      - 50 deg
      - loop
+   * - Limit loop phase margin, 20 / 50 / 100 pF
+     - 80.1 / 66.0 / 52.1 deg
+     - 50 deg
+     - limloop
    * - Main loop crossover, 20 to 100 pF
      - 504 to 489 kHz
      -
@@ -71,7 +75,7 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      -
      - balance
    * - Active supply current, array excluded
-     - 142 uA
+     - 146 uA
      - 220 uA
      - supply
    * - Hold droop in 10 us
@@ -87,12 +91,12 @@ At tt the bias reaches bias_ok about 0.3 us after EN, the op-amp then slews the 
 Longest hold between refreshes
 ------------------------------
 
-The longest hold is the time for the well to droop by 20 mV with EN low. At tt the droop is 3.8 mV in 10 us, so a hold of about 50 us is possible there. The worst case is the die where the well rails high and the array's junctions leak most. In this first cut the well rails above the range at those corners, and the hold bench of ``signoff run`` measured 177 mV in 10 us at ff_hot (well at 0.43 V) and 201 mV in 10 us at fs, 1.98 V and 85 C (well at 0.45 V). The longest hold at the worst corner is therefore about 1 us until the limit stage holds the well at VLIM. Take the longest hold from the worst corner, not from tt.
+The longest hold is the time for the well to droop by 20 mV with EN low. At tt the droop is 3.8 mV in 10 us, so a hold of about 50 us is possible there. The worst case is the die where the well rails high and the array's junctions leak most. The hold bench of ``signoff run`` measured 136 mV in 10 us at ff_hot (well at 0.387 V) and 134 mV in 10 us at fs, 1.98 V and 85 C (well at 0.385 V). The longest hold at the worst corner is therefore about 1.5 us. Take the longest hold from the worst corner, not from tt.
 
 Known limitations
 -----------------
 
-- At fs and ff_hot the well settles near 0.43 V, above the 0.40 V range, because the limit stage does not hold it at VLIM. This fails the rail and function rows there.
-- At ss_cold and sf the well rails at 0 V. The detector's balance point drifts by about 8 mV of well per kelvin.
+- The detector's balance point drifts by about 8 mV of well per kelvin, so the well rails at 0 V at ss_cold and at VLIM at ff_hot, where the specification wants it in regulation.
+- On a supply ramp the well overshoots VLIM by up to 25 mV (0.415 V at fs).
 - A refresh after a hold empties the well to near 0 V before the loop recovers (about 200 mV of dip at tt).
 - Layout, extraction, the Verilog-A model and the read-margin bench are not built yet.

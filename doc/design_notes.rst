@@ -48,6 +48,13 @@ Op-amp
 
 A pfet_01v8 mirror (VSG 1.36 V) put the input pair in triode and gave -9.8 mV of systematic offset. An lvt mirror (W = 8 um, L = 8 um) holds the mirror node at 0.92 V and the offset at +0.95 mV. A PMOS switch in the op-amp's bias feed could not pass a node at 0.7 to 0.9 V and was replaced by an NMOS switch.
 
+Limit stage clamped 35 mV high
+------------------------------
+
+At fs and ff_hot, where DETECT sits far above REF, the well settled at 0.425 and 0.428 V, above the 0.40 V range (``signoff run``, schematic). The limit pair's two drains sat at very different voltages: the sense side went straight to VSS (0.85 V across it), while the VLIM side fed the clamp diode and had 0.32 V at tt and 0.17 V at fs, where it entered triode because the lvt PMOS is fast and the NMOS slow. The pair therefore needed a large input difference to steer. The sense side now drains into a diode that matches the clamp side, the clamp diodes are four times wider to lower their voltage, the fold gain is 2 instead of 3, and the tail is 12.5 units (25 uA) with no knee trim. Without the array the clamp then sits at 0.388 to 0.391 V at tt, fs and ff at 85 C. With the array the well rails at 0.389 V at fs and 0.387 V at ff_hot (wake bench, schematic), and the limit loop has 52 degrees of margin at tt with 100 pF (limloop bench). It had 47 degrees before.
+
+The limit loop bench first held the detector well at 0 V. At sf and ss_cold the detector balances near -0.4 V, so DETECT stayed below REF, the limit never engaged and no crossover was found. The bench now holds the detector well at -0.8 V.
+
 Refresh empties the held well
 -----------------------------
 

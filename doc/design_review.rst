@@ -15,7 +15,7 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - 1
      - fs: an NMOS limit pair with its gates near 0.40 V conducts only once OUT passes about 0.55 V, so the upper limit cannot clamp
      - high
-     - pb_ota's limit stage is a pfet_01v8_lvt pair comparing the well with VLIM, with a 20 uA tail (2.5 times the first stage) and an 8 uA dead zone
+     - pb_ota's limit stage is a pfet_01v8_lvt pair comparing the well with VLIM, with matched drain loads, a 25 uA tail (about three times the first stage) and an 8 uA dead zone
      - wake at fs (rail, wake_peak); limloop bench and the limit_margin row
    * - 2
      - A VLIM of 2/9 VDD is 0.36 V at 1.62 V and 0.44 V at 1.98 V

@@ -24,7 +24,7 @@ Every block is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-The figures below come from the schematic (transistor level, estimated wire loads) at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/pulley_bias.toml BENCH --corner tt`. The other corners, mismatch at ss_cold and ff_hot, the layout and the model are reported by `signoff run`, and what is not met yet is listed in `signoff/pending`.
+The figures below come from the schematic (transistor level, estimated wire loads) at the typical corner (tt, 1.8 V, 27 C), from `signoff run signoff/pulley_bias.toml` and `signoff sim signoff/pulley_bias.toml BENCH --corner tt`. The other corners, mismatch at ss_cold and ff_hot, the layout and the model are reported by `signoff run`, and what is not met yet is listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -35,14 +35,14 @@ The figures below come from the schematic (transistor level, estimated wire load
 | Detector balance point | 0.203 V | 0.175 to 0.225 V | balance, schematic |
 | k_det | -1.37 V/V | | balance, schematic |
 | VLIM | 0.389 V | 0.38 to 0.40 V | balance, schematic |
-| Limit loop phase margin, 50 pF | 60.9 deg | at least 50 deg | limloop, schematic |
+| Limit loop phase margin, 20 / 50 / 100 pF | 80.1 / 66.0 / 52.1 deg | at least 50 deg | limloop, schematic |
 | Bias current after a 10 us ramp, t90 | 0 us | at most 2 us | startup, schematic |
-| Active supply current | 142 uA | at most 220 uA | supply, schematic |
-| Power-down supply current | 3.6 nA | | supply, schematic |
+| Active supply current | 146 uA | at most 220 uA | supply, schematic |
+| Power-down supply current | 4.4 nA | | supply, schematic |
 | Hold droop in 10 us | 3.8 mV | | hold, schematic |
-| Refresh dip | 202 mV | at most 20 mV (project row) | refresh, schematic |
+| Refresh dip | 201 mV | at most 20 mV (project row) | refresh, schematic |
 
-The main loop's phase margin at tt is 82, 78 and 72 degrees with 20, 50 and 100 pF (loop, schematic). At the other corners (`signoff run`, schematic) the well rails at 0 V at ss_cold and sf, as the skew asks, but rails near 0.43 V at fs and ff_hot, above the 0.40 V range, because the limit stage does not hold it at VLIM. The detector's balance drifts by about 8 mV of well per kelvin, and a refresh empties the held well. These failures and their causes are in `doc/design_notes.rst`, and every unmet row is in `signoff/pending`.
+The main loop's phase margin at tt is 82, 78 and 72 degrees with 20, 50 and 100 pF (loop, schematic). At the other corners (`signoff run`, schematic) the well rails at 0 V at ss_cold and sf and at VLIM at fs (0.389 V) and ff_hot (0.387 V), each on the side that reduces the skew, and the wake-up is at most 1.9 us there. At ss_cold and ff_hot a rail is not what the specification wants, because the detector's balance drifts by about 8 mV of well per kelvin, so the residual fails there. The hold droops 136 mV in 10 us at ff_hot, and a refresh empties the held well. These failures and their causes are in `doc/design_notes.rst`, and every unmet row is in `signoff/pending`.
 
 ## Use
 
