@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv tables budget array test pytest signoff wake clean
+.PHONY: all venv tables budget array array-check crossings test pytest signoff wake clean
 
 all: tables budget
 
@@ -28,9 +28,17 @@ tables: venv
 budget: venv
 	$(PY) -m pulley.budget
 
-# Type out the bench array
+# Type out the bench array, folded and full
 array:
-	python3 benches/gen_array.py benches/pb_array.spice
+	python3 benches/gen_array.py benches
+
+# Compare the folded array with the full one, about 5 minutes
+array-check: venv
+	$(PY) -m pulley.arraycheck doc/array_check.rst
+
+# Run each block's shortest bench at the crossings, about 10 minutes
+crossings: venv
+	$(PY) -m pulley.crossings doc/crossings.rst
 
 # Run the unit tests, then sign-off on every configuration
 test: pytest signoff

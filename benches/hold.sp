@@ -8,7 +8,7 @@ pulley-bias hold droop
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* EN high from 1 us to 15 us, then 10 us of hold
+* EN high from 1 us to 15 us, then 100 us of hold
 ven en_src 0 pulse(0 {vdd} 1u 1n 1n 14u 80u)
 ren en_src en 100
 cen en 0 5f
@@ -21,8 +21,8 @@ cwell vpw 0 50p
 
 .control
 set num_threads=1
-save v(vdd) v(vpw) v(en) v(xdut.xcore.detect)
-tran 5n 25.5u 0 10n
+save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.bias_ok)
+tran 5n 116u 0 10n
 write hold.raw
 .endc
 .end

@@ -7,7 +7,11 @@ pulley-bias limit loop gain
 * Supplies, array on its own rail
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-ven en 0 {vdd}
+
+* EN through the same source impedance as every bench
+ven en_src 0 {vdd}
+ren en_src en 100
+cen en 0 5f
 
 * Detector well held low, so DETECT sits above REF and the limit stage holds the well
 * The detector balances near -0.4 V at sf and ss_cold, so the well is held below that.
@@ -22,10 +26,9 @@ vinject inject 0 0 ac 1
 
 .control
 set num_threads=1
-save v(vpw) v(lims) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim)
+save v(vpw) v(lims) v(vdd) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim) v(xlimit.bias_ok)
 op
-let well = v(vpw)
-echo "limit_vpw_v = $&well"
+write limloop_op.raw
 ac dec 40 100 100meg
 write limloop.raw
 .endc

@@ -2,16 +2,23 @@ pulley-bias loop gain
 .include ../cells/pb_core.spice
 .include pb_bitcell.spice
 .include pb_array.spice
-.param cwell=50p
+.param cwell=50p target=0.2
 
 * Supplies, arrays on their own rail
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-ven en 0 {vdd}
+
+* EN through the same source impedance as every bench
+ven en_src 0 {vdd}
+ren en_src en 100
+cen en 0 5f
+
+* Well target, read by the control block
+vtarget target 0 {target}
 
 * Main loop, broken at the detector well
 * The source in series with the break inductor moves the detector well so that the
-* driven well sits near 0.2 V at every corner, including those where the loop rails.
+* driven well sits at the target at every corner, including those where the loop rails.
 xmain vdd 0 en vpw pws vpw pb_core
 xarray vdda 0 vpw pb_array
 cmain vpw 0 {cwell}
@@ -22,23 +29,22 @@ vinject inject 0 0 ac 1
 
 .control
 set num_threads=1
-save v(vpw) v(pws) v(xmain.detect) v(xmain.ref)
+save v(vpw) v(pws) v(target) v(vdd) v(xmain.detect) v(xmain.ref) v(xmain.bias_ok)
 
-* move the shift until the driven well sits at 0.2 V
+* move the shift until the driven well sits at the target
 set shift = 0
-repeat 6
+repeat 8
   alter vshift dc = $shift
   op
-  let error = 0.2 - v(vpw)
-  if abs(error) < 1m
+  let error = v(target) - v(vpw)
+  if abs(error) < 0.2m
     break
   end
   let next = $shift + error
   set shift = "$&next"
 end
-let well = v(vpw)
 echo "shift_v = $shift"
-echo "loop_vpw_v = $&well"
+write loop_op.raw
 
 ac dec 40 100 100meg
 write loop.raw

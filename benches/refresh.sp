@@ -21,7 +21,7 @@ cwell vpw 0 50p
 
 .control
 set num_threads=1
-save v(vdd) v(vpw) v(en) v(xdut.xcore.detect)
+save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.bias_ok)
 tran 5n 27u 0 10n
 write refresh.raw
 .endc

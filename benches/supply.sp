@@ -21,7 +21,7 @@ cwell vpw 0 50p
 
 .control
 set num_threads=1
-save v(vdd) v(vpw) v(en) i(vdd)
+save v(vdd) v(vpw) v(en) i(vdd) v(xdut.xcore.bias_ok)
 tran 5n 21u 0 10n
 write supply.raw
 .endc

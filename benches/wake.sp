@@ -21,7 +21,7 @@ cwell vpw 0 50p
 
 .control
 set num_threads=1
-save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.ref) v(xdut.xcore.vlim)
+save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.ref) v(xdut.xcore.vlim) v(xdut.xcore.bias_ok)
 tran 5n 25u 0 10n
 write wake.raw
 .endc

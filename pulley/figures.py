@@ -20,15 +20,20 @@ CONTROL_RIPPLE_V = 1e-3
 RESIDUAL_WINDOW_V = 15e-3
 NOMINAL_WELL_V = 0.2
 
-# Start-up ramp, as the startup bench drives it
-RAMP_START_S = 1e-6
-RAMP_TIME_S = 10e-6
+# Loop benches
+TARGET_BAND_V = 1e-3
+CLAMP_BAND_V = 15e-3
+
+# Start-up
 SUPPLY_MIN_V = 1.62
+SUPPLY_REACH_V = 1e-6
 MIRROR_DESIGN_A = 10e-6
+FINAL_WINDOW_S = 1e-6
 
 # Hold and supply windows
 HOLD_LEAD_S = 10e-9
 HOLD_TIME_S = 10e-6
+HOLD_DROOP_V = 20e-3
 ACTIVE_WINDOW_S = 2e-6
 POWERDOWN_AFTER_S = 10e-6
 POWERDOWN_WINDOW_S = 1e-6
@@ -36,6 +41,10 @@ POWERDOWN_WINDOW_S = 1e-6
 
 class FigureError(Exception):
     pass
+
+
+def is_high(level, vdd):
+    return level > vdd / 2
 
 
 def rail_ok(vpw, detect, vdd):
@@ -62,13 +71,11 @@ def settled_state(time, vpw, detect, vdd):
     return well, sense, ripple, rail, in_control
 
 
-def wake(folder):
-    plot = raw.read(os.path.join(folder, "wake.raw"))
-    time = plot.axis
-    vpw = plot.trace("v(vpw)").real
-    en = plot.trace("v(en)").real
-    detect = plot.trace("v(xdut.xcore.detect)").real
-    vdd = float(plot.trace("v(vdd)").real[-1])
+def wake_figures(time, vpw, en, detect, bias_ok, vdd):
+    # a dead bias idles DETECT at VDD/2, so nothing of the loop counts without it
+    bias = float(bias_ok[-1])
+    if not is_high(bias, vdd):
+        return {"bias_ok_v": bias}
 
     # time from the EN midpoint to the last excursion outside the band
     start = measure.crossing_time(time, en, vdd / 2, "rise")
@@ -86,20 +93,18 @@ def wake(folder):
     }
 
 
-def balance(folder):
-    plot = raw.read(os.path.join(folder, "balance.raw"))
-    pws = plot.axis
-    detect = plot.trace("v(xdut.detect)").real
-    ref = plot.trace("v(xdut.ref)").real
-    vlim = plot.trace("v(xdut.vlim)").real
+def balance_figures(pws, detect, ref, vlim, bias_ok, vdd):
     figures = {"vlim_v": float(np.mean(vlim))}
+    if not all(is_high(level, vdd) for level in bias_ok):
+        figures["bias_ok_v"] = float(np.min(bias_ok))
+        return figures
 
     # slope at the crossing, or at the nominal well where DETECT never meets REF
     error = detect - ref
     slope = np.gradient(detect, pws)
     try:
         balance_point = measure.crossing_time(pws, error, 0.0, "either")
-    except measure.MeasureError:
+    except measure.NoCrossing:
         balance_point = None
         figures["detect_at_nominal_v"] = measure.value_at(pws, detect, NOMINAL_WELL_V)
     at = NOMINAL_WELL_V if balance_point is None else balance_point
@@ -109,37 +114,40 @@ def balance(folder):
     return figures
 
 
-def loop_gain(folder, name, inject):
-    plot = raw.read(os.path.join(folder, f"{name}.raw"))
-    frequency = plot.axis
-    gain = -plot.trace("v(vpw)") / plot.trace(inject)
+def loop_figures(frequency, gain, vpw, target, bias_ok, vdd):
+    figures = {"loop_vpw_v": vpw}
+    if not is_high(bias_ok, vdd):
+        figures["bias_ok_v"] = bias_ok
+        return figures
+    if abs(vpw - target) > TARGET_BAND_V:
+        return figures
     margin, crossover = measure.phase_margin(frequency, gain)
-    return plot, {"pm_deg": margin, "fc_khz": crossover / 1e3,
-                  "dc_gain_db": float(20 * np.log10(abs(gain[0])))}
-
-
-def loop(folder):
-    plot, figures = loop_gain(folder, "loop", "v(pws)")
-    sense = plot.trace("v(xmain.detect)") / plot.trace("v(pws)")
-    figures["k_det"] = float(sense[0].real)
+    figures.update({"pm_deg": margin, "fc_khz": crossover / 1e3,
+                    "dc_gain_db": float(20 * np.log10(abs(gain[0])))})
     return figures
 
 
-def limloop(folder):
-    return loop_gain(folder, "limloop", "v(lims)")[1]
+def limloop_figures(frequency, gain, vpw, vlim, bias_ok, vdd):
+    figures = {"limit_vpw_v": vpw}
+    if not is_high(bias_ok, vdd):
+        figures["bias_ok_v"] = bias_ok
+        return figures
+
+    # the limit loop is measured only where the clamp holds the well
+    if abs(vpw - vlim) > CLAMP_BAND_V:
+        return figures
+    margin, crossover = measure.phase_margin(frequency, gain)
+    figures.update({"pm_deg": margin, "fc_khz": crossover / 1e3})
+    return figures
 
 
-def startup(folder):
-    plot = raw.read(os.path.join(folder, "startup.raw"))
-    time = plot.axis
-    vdd = plot.trace("v(vdd)").real
-    current = np.abs(plot.trace("i(vsense)").real)
-    vpw = plot.trace("v(vpw)").real
+def startup_figures(time, vdd, current, vpw):
     supply = float(vdd[-1])
 
-    # crossing of the minimum supply, from the ramp's own definition
-    crossing = RAMP_START_S + RAMP_TIME_S * min(1.0, SUPPLY_MIN_V / supply)
-    final = measure.mean_over(time, current, time[-1] - 1e-6, time[-1])
+    # the crossing of the minimum supply, read from the ramp itself
+    level = min(SUPPLY_MIN_V, supply) - SUPPLY_REACH_V
+    crossing = measure.crossing_time(time, vdd, level, "rise")
+    final = measure.mean_over(time, current, time[-1] - FINAL_WINDOW_S, time[-1])
     figures = {"final_ua": final / 1e-6, "vpw_peak_v": float(vpw.max())}
     if final >= 0.5 * MIRROR_DESIGN_A:
         late = measure.last_time_below(time, current, 0.9 * final, crossing)
@@ -147,29 +155,42 @@ def startup(folder):
     return figures
 
 
-def enable_run(folder, name):
-    plot = raw.read(os.path.join(folder, f"{name}.raw"))
-    time = plot.axis
-    vpw = plot.trace("v(vpw)").real
-    en = plot.trace("v(en)").real
-    vdd = float(plot.trace("v(vdd)").real[-1])
+def enable_edges(time, en, vdd):
     rise = measure.crossing_time(time, en, vdd / 2, "rise")
     fall = measure.crossing_time(time, en, vdd / 2, "fall", after=rise)
-    return time, vpw, en, vdd, fall
+    return rise, fall
 
 
-def hold(folder):
-    time, vpw, en, vdd, fall = enable_run(folder, "hold")
+def hold_figures(time, vpw, en, bias_ok, vdd):
+    rise, fall = enable_edges(time, en, vdd)
+    bias = measure.value_at(time, bias_ok, fall - HOLD_LEAD_S)
+    if not is_high(bias, vdd):
+        return {"bias_ok_v": bias}
+
+    # droop from just before the falling edge, either way
     before = measure.value_at(time, vpw, fall - HOLD_LEAD_S)
     after = measure.value_at(time, vpw, fall + HOLD_TIME_S)
     droop = abs(after - before)
-    return {"vpw_v": before, "droop_mv": droop * 1e3,
-            "droop_rate_mv_per_us": droop * 1e3 / (HOLD_TIME_S / US)}
+    figures = {"vpw_v": before, "droop_mv": droop * 1e3,
+               "droop_rate_mv_per_us": droop * 1e3 / (HOLD_TIME_S / US)}
+
+    # the longest hold, to 20 mV of droop
+    moved = np.abs(vpw - before) - HOLD_DROOP_V
+    try:
+        reached = measure.crossing_time(time, moved, 0.0, "rise", after=fall)
+        figures["hold_us"] = (reached - fall) / US
+    except measure.NoCrossing:
+        figures["hold_beyond_us"] = (time[-1] - fall) / US
+    return figures
 
 
-def refresh(folder):
-    time, vpw, en, vdd, fall = enable_run(folder, "refresh")
+def refresh_figures(time, vpw, en, bias_ok, vdd):
+    rise, fall = enable_edges(time, en, vdd)
     again = measure.crossing_time(time, en, vdd / 2, "rise", after=fall)
+    before = measure.value_at(time, bias_ok, fall - HOLD_LEAD_S)
+    if not (is_high(before, vdd) and is_high(bias_ok[-1], vdd)):
+        return {"bias_ok_v": min(before, float(bias_ok[-1]))}
+
     held = measure.value_at(time, vpw, again - HOLD_LEAD_S)
     after = time >= again
     dip = max(0.0, held - float(vpw[after].min()))
@@ -178,19 +199,91 @@ def refresh(folder):
             "vpw_peak_v": float(vpw.max())}
 
 
-def supply(folder):
-    plot = raw.read(os.path.join(folder, "supply.raw"))
-    time = plot.axis
-    current = -plot.trace("i(vdd)").real
-    en = plot.trace("v(en)").real
-    vdd = float(plot.trace("v(vdd)").real[-1])
-    fall = measure.crossing_time(time, en, vdd / 2, "fall")
-    active = measure.mean_over(time, current, fall - ACTIVE_WINDOW_S, fall - HOLD_LEAD_S)
+def supply_figures(time, current, en, bias_ok, vdd):
+    rise, fall = enable_edges(time, en, vdd)
     if time[-1] - fall < POWERDOWN_AFTER_S + POWERDOWN_WINDOW_S:
         raise FigureError("the run ends before the power-down window")
     start = fall + POWERDOWN_AFTER_S
-    idle = measure.mean_over(time, current, start, start + POWERDOWN_WINDOW_S)
-    return {"active_ua": abs(active) / 1e-6, "pd_ua": abs(idle) / 1e-6}
+    figures = {}
+
+    # active current only with the bias running, idle current only with it stopped
+    if is_high(measure.value_at(time, bias_ok, fall - HOLD_LEAD_S), vdd):
+        active = measure.mean_over(time, current, fall - ACTIVE_WINDOW_S, fall - HOLD_LEAD_S)
+        figures["active_ua"] = active / 1e-6
+    if not is_high(measure.value_at(time, bias_ok, start), vdd):
+        idle = measure.mean_over(time, current, start, start + POWERDOWN_WINDOW_S)
+        figures["pd_ua"] = idle / 1e-6
+    return figures
+
+
+# Raw-file readers
+
+def _read(folder, name):
+    return raw.read(os.path.join(folder, f"{name}.raw"))
+
+
+def _supply(plot):
+    return float(plot.trace("v(vdd)").real[-1])
+
+
+def wake(folder):
+    plot = _read(folder, "wake")
+    return wake_figures(plot.axis, plot.trace("v(vpw)").real, plot.trace("v(en)").real,
+                        plot.trace("v(xdut.xcore.detect)").real, plot.trace("v(xdut.xcore.bias_ok)").real,
+                        _supply(plot))
+
+
+def balance(folder):
+    plot = _read(folder, "balance")
+    return balance_figures(plot.axis, plot.trace("v(xdut.detect)").real, plot.trace("v(xdut.ref)").real,
+                           plot.trace("v(xdut.vlim)").real, plot.trace("v(xdut.bias_ok)").real,
+                           _supply(plot))
+
+
+def _loop_gain(folder, name, inject):
+    plot = _read(folder, name)
+    return plot.axis, -plot.trace("v(vpw)") / plot.trace(inject), _read(folder, f"{name}_op")
+
+
+def loop(folder):
+    frequency, gain, point = _loop_gain(folder, "loop", "v(pws)")
+    return loop_figures(frequency, gain, point.value("v(vpw)"), point.value("v(target)"),
+                        point.value("v(xmain.bias_ok)"), point.value("v(vdd)"))
+
+
+def limloop(folder):
+    frequency, gain, point = _loop_gain(folder, "limloop", "v(lims)")
+    return limloop_figures(frequency, gain, point.value("v(vpw)"), point.value("v(xlimit.vlim)"),
+                           point.value("v(xlimit.bias_ok)"), point.value("v(vdd)"))
+
+
+def startup(folder):
+    plot = _read(folder, "startup")
+
+    # the bench mirror's current leaves the sense source's positive node
+    current = -plot.trace("i(vsense)").real
+    return startup_figures(plot.axis, plot.trace("v(vdd)").real, current, plot.trace("v(vpw)").real)
+
+
+def hold(folder):
+    plot = _read(folder, "hold")
+    return hold_figures(plot.axis, plot.trace("v(vpw)").real, plot.trace("v(en)").real,
+                        plot.trace("v(xdut.xcore.bias_ok)").real, _supply(plot))
+
+
+def refresh(folder):
+    plot = _read(folder, "refresh")
+    return refresh_figures(plot.axis, plot.trace("v(vpw)").real, plot.trace("v(en)").real,
+                           plot.trace("v(xdut.xcore.bias_ok)").real, _supply(plot))
+
+
+def supply(folder):
+    plot = _read(folder, "supply")
+
+    # the generator's current leaves the supply source's positive node
+    current = -plot.trace("i(vdd)").real
+    return supply_figures(plot.axis, current, plot.trace("v(en)").real,
+                          plot.trace("v(xdut.xcore.bias_ok)").real, _supply(plot))
 
 
 BENCHES = {"wake": wake, "balance": balance, "loop": loop, "limloop": limloop,

@@ -1,0 +1,276 @@
+# Bench figure tests on waveforms with known answers
+
+import math
+
+import numpy as np
+import pytest
+
+from pulley import figures
+from pulley.measure import MeasureError
+from tests.test_measure import two_pole, analytic_margin
+
+VDD = 1.8
+US = 1e-6
+STEP = 5e-9
+
+
+def timeline(stop_us):
+    return np.arange(0.0, stop_us * US + STEP / 2, STEP)
+
+
+def edge(time, at_us, high=VDD, rising=True, width_s=1e-9):
+    # a 1 ns edge between 0 and high
+    ramp = np.clip((time - at_us * US) / width_s, 0.0, 1.0)
+    return high * (ramp if rising else 1.0 - ramp)
+
+
+def pulse(time, rise_us, fall_us):
+    return edge(time, rise_us) * edge(time, fall_us, rising=False, high=1.0)
+
+
+# rail_ok
+
+@pytest.mark.parametrize("vpw, detect, expected", [
+    (0.20, 0.50, 1), (0.20, 1.30, 1),
+    (0.39, 0.95, 1), (0.39, 0.85, 0),
+    (0.01, 0.85, 1), (0.01, 0.95, 0),
+    (0.41, 0.95, 0), (0.41, 0.85, 0),
+])
+def test_rail_ok_accepts_only_the_rail_that_reduces_skew(vpw, detect, expected):
+    assert figures.rail_ok(vpw, detect, VDD) == expected
+
+
+# wake
+
+TAU = 0.5 * US
+WELL = 0.2
+
+
+def wake_waves(final=WELL, detect_error=2e-3, bias_high=True):
+    time = timeline(25)
+    en = edge(time, 1.0)
+    moving = time >= 1.5 * US
+    vpw = np.where(moving, final * (1 - np.exp(-(time - 1.5 * US) / TAU)), 0.0)
+    detect = np.full_like(time, VDD / 2 + detect_error)
+    bias_ok = edge(time, 1.2) if bias_high else np.zeros_like(time)
+    return time, vpw, en, detect, bias_ok
+
+
+def test_wake_time_runs_from_the_en_midpoint_to_the_5mv_band():
+    found = figures.wake_figures(*wake_waves(), VDD)
+    expected = 0.5 + TAU / US * math.log(WELL / 5e-3) - 0.5e-3
+    print(f"wake_us {found['wake_us']:.4f}, expected {expected:.4f}")
+    assert found["wake_us"] == pytest.approx(expected, abs=0.01)
+    assert found["vpw_v"] == pytest.approx(WELL, abs=1e-6)
+    assert found["vpw_peak_v"] == pytest.approx(WELL, abs=1e-6)
+    assert found["detect_error_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert found["rail_ok"] == 1 and found["in_control"] == 1
+
+
+def test_wake_out_of_regulation_is_not_in_control():
+    found = figures.wake_figures(*wake_waves(detect_error=30e-3), VDD)
+    assert found["rail_ok"] == 1 and found["in_control"] == 0
+
+
+def test_wake_railed_high_with_detect_above_is_in_control():
+    found = figures.wake_figures(*wake_waves(final=0.39, detect_error=80e-3), VDD)
+    assert found["rail_ok"] == 1 and found["in_control"] == 1
+    low = figures.wake_figures(*wake_waves(final=0.39, detect_error=-80e-3), VDD)
+    assert low["rail_ok"] == 0 and low["in_control"] == 0
+
+
+def test_wake_with_a_dead_bias_prints_no_loop_figure():
+    found = figures.wake_figures(*wake_waves(bias_high=False), VDD)
+    assert set(found) == {"bias_ok_v"}
+
+
+# balance
+
+def balance_waves(slope=-1.25, point=0.21, bias=VDD):
+    pws = np.linspace(0.0, 0.45, 91)
+    detect = VDD / 2 + slope * (pws - point)
+    ref = np.full_like(pws, VDD / 2)
+    vlim = np.full_like(pws, 0.39)
+    bias_ok = np.full_like(pws, bias)
+    return pws, detect, ref, vlim, bias_ok
+
+
+def test_balance_point_and_slope_keep_their_sign():
+    found = figures.balance_figures(*balance_waves(), VDD)
+    assert found["pws_v"] == pytest.approx(0.21, abs=1e-6)
+    assert found["k_det"] == pytest.approx(-1.25, rel=1e-6)
+    assert found["vlim_v"] == pytest.approx(0.39)
+
+
+def test_balance_without_a_crossing_gives_the_nominal_slope_only():
+    found = figures.balance_figures(*balance_waves(point=0.8), VDD)
+    assert "pws_v" not in found
+    assert found["k_det"] == pytest.approx(-1.25, rel=1e-6)
+    assert found["detect_at_nominal_v"] == pytest.approx(VDD / 2 + 1.25 * 0.6, rel=1e-6)
+
+
+def test_balance_with_a_dead_bias_prints_no_balance():
+    found = figures.balance_figures(*balance_waves(bias=0.0), VDD)
+    assert "pws_v" not in found and "k_det" not in found
+
+
+# loop and limit loop
+
+FREQ = np.logspace(0, 8, 321)
+GAIN, POLE1, POLE2 = 3e3, 200.0, 1.5e6
+
+
+def test_loop_margin_is_printed_at_the_target_only():
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2)
+    expected, crossover = analytic_margin(GAIN, [POLE1, POLE2])
+    found = figures.loop_figures(FREQ, gain, 0.2004, 0.2, VDD, VDD)
+    assert found["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert found["fc_khz"] == pytest.approx(crossover / 1e3, rel=0.02)
+    assert found["dc_gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.1)
+    assert "pm_deg" not in figures.loop_figures(FREQ, gain, 0.2015, 0.2, VDD, VDD)
+    assert "pm_deg" not in figures.loop_figures(FREQ, gain, 0.1985, 0.2, VDD, VDD)
+    assert "pm_deg" not in figures.loop_figures(FREQ, gain, 0.2, 0.2, 0.0, VDD)
+
+
+def test_loop_with_inverted_gain_fails():
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2, sign=-1.0)
+    with pytest.raises(MeasureError):
+        figures.loop_figures(FREQ, gain, 0.2, 0.2, VDD, VDD)
+
+
+def test_limit_loop_margin_needs_the_clamp_engaged():
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2)
+    expected, _ = analytic_margin(GAIN, [POLE1, POLE2])
+    found = figures.limloop_figures(FREQ, gain, 0.392, 0.39, VDD, VDD)
+    assert found["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert "pm_deg" not in figures.limloop_figures(FREQ, gain, 0.30, 0.39, VDD, VDD)
+    assert "pm_deg" not in figures.limloop_figures(FREQ, gain, 0.39, 0.39, 0.2, VDD)
+
+
+# start-up
+
+def startup_waves(supply=1.8, final=10e-6, late_us=10.5):
+    time = timeline(24)
+    vdd = np.interp(time, [0, 1 * US, 11 * US, 24 * US], [0, 0, supply, supply])
+    current = final * np.clip((time - late_us * US) / US, 0.0, 1.0)
+    vpw = np.full_like(time, 0.2)
+    return time, vdd, current, vpw
+
+
+def test_startup_t90_counts_from_the_ramp_crossing_1v62():
+    found = figures.startup_figures(*startup_waves())
+    # VDD crosses 1.62 V at 10 us and the current reaches 90% at 11.4 us
+    assert found["t90_us"] == pytest.approx(1.4, abs=0.01)
+    assert found["final_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_startup_at_the_low_supply_crosses_at_the_end_of_the_ramp():
+    found = figures.startup_figures(*startup_waves(supply=1.62, late_us=11.5))
+    assert found["t90_us"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_startup_current_that_arrives_before_the_crossing_gives_zero():
+    found = figures.startup_figures(*startup_waves(late_us=5.0))
+    assert found["t90_us"] == 0.0
+
+
+def test_startup_with_a_weak_or_reversed_current_prints_no_t90():
+    weak = figures.startup_figures(*startup_waves(final=4e-6))
+    reversed_current = figures.startup_figures(*startup_waves(final=-10e-6))
+    assert "t90_us" not in weak and "t90_us" not in reversed_current
+    assert reversed_current["final_ua"] == pytest.approx(-10.0, rel=1e-3)
+
+
+# hold
+
+def hold_waves(rate_v_per_us=-1.5e-3, bias_high=True):
+    time = timeline(40)
+    en = pulse(time, 1.0, 15.0)
+    after = np.clip(time - 15 * US, 0.0, None) / US
+    vpw = 0.2 + rate_v_per_us * after
+    bias_ok = pulse(time, 1.2, 15.05) if bias_high else np.zeros_like(time)
+    return time, vpw, en, bias_ok
+
+
+def test_hold_droop_and_longest_hold_start_at_the_falling_edge():
+    found = figures.hold_figures(*hold_waves(), VDD)
+    assert found["vpw_v"] == pytest.approx(0.2, abs=1e-9)
+    assert found["droop_mv"] == pytest.approx(15.0, rel=1e-3)
+    assert found["hold_us"] == pytest.approx(20 / 1.5, rel=1e-3)
+
+
+def test_hold_droop_counts_a_rising_well_too():
+    found = figures.hold_figures(*hold_waves(rate_v_per_us=1.5e-3), VDD)
+    assert found["droop_mv"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_hold_that_never_reaches_20mv_gives_a_lower_bound():
+    found = figures.hold_figures(*hold_waves(rate_v_per_us=-0.5e-3), VDD)
+    assert "hold_us" not in found
+    assert found["hold_beyond_us"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_hold_with_a_dead_bias_prints_no_droop():
+    assert set(figures.hold_figures(*hold_waves(bias_high=False), VDD)) == {"bias_ok_v"}
+
+
+# refresh
+
+def refresh_waves(dip=10e-3, bias_high=True):
+    time = timeline(27)
+    en = pulse(time, 1.0, 12.0) + edge(time, 17.0)
+    vpw = np.full_like(time, 0.199)
+    recover = time >= 17.2 * US
+    falling = (time >= 17 * US) & ~recover
+    vpw[falling] = 0.199 - dip * (time[falling] - 17 * US) / (0.2 * US)
+    vpw[recover] = 0.2 - (0.2 - (0.199 - dip)) * np.exp(-(time[recover] - 17.2 * US) / (0.3 * US))
+    bias_ok = pulse(time, 1.2, 12.05) + edge(time, 17.1) if bias_high else np.zeros_like(time)
+    return time, vpw, en, bias_ok
+
+
+def test_refresh_dip_and_time_follow_the_second_rising_edge():
+    found = figures.refresh_figures(*refresh_waves(), VDD)
+    expected = 0.2 + 0.3 * math.log(11.0 / 5.0)
+    assert found["held_v"] == pytest.approx(0.199, abs=1e-9)
+    assert found["dip_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert found["refresh_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_refresh_without_a_dip_gives_zero():
+    found = figures.refresh_figures(*refresh_waves(dip=-1e-3), VDD)
+    assert found["dip_mv"] == 0.0
+
+
+def test_refresh_with_a_dead_bias_prints_nothing_of_the_loop():
+    assert set(figures.refresh_figures(*refresh_waves(bias_high=False), VDD)) == {"bias_ok_v"}
+
+
+# supply
+
+def supply_waves(active=150e-6, idle=4e-9, bias_stops=True):
+    time = timeline(21)
+    en = pulse(time, 1.0, 9.0)
+    current = np.where(time < 9.1 * US, active, idle)
+    bias_ok = pulse(time, 1.2, 9.05) if bias_stops else edge(time, 1.2)
+    return time, current, en, bias_ok
+
+
+def test_supply_currents_keep_their_sign_and_window():
+    found = figures.supply_figures(*supply_waves(), VDD)
+    assert found["active_ua"] == pytest.approx(150.0, rel=1e-6)
+    assert found["pd_ua"] == pytest.approx(0.004, rel=1e-3)
+    reversed_current = figures.supply_figures(*supply_waves(active=-150e-6, idle=-4e-9), VDD)
+    assert reversed_current["active_ua"] == pytest.approx(-150.0, rel=1e-6)
+    assert reversed_current["pd_ua"] == pytest.approx(-0.004, rel=1e-3)
+
+
+def test_supply_idle_current_needs_the_bias_stopped():
+    found = figures.supply_figures(*supply_waves(bias_stops=False), VDD)
+    assert "pd_ua" not in found and "active_ua" in found
+
+
+def test_supply_run_too_short_for_power_down_fails():
+    time, current, en, bias_ok = supply_waves()
+    short = time < 15 * US
+    with pytest.raises(figures.FigureError):
+        figures.supply_figures(time[short], current[short], en[short], bias_ok[short], VDD)
