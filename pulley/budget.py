@@ -11,12 +11,8 @@ from . import tables
 
 # Design constants, sizes in um, currents in A, resistances in Ohm
 DESIGN = {
-    # op-amp first stage as drawn in pb_ota (lvt pair and mirror), degeneration as gm R
+    # op-amp first stage (sizes read from pb_ota), degeneration as gm R
     # Note that degenerating the pair alone raises the mirror's input-referred share by (1 + gm R).
-    "pair_w": 40.0,
-    "pair_l": 2.0,
-    "mirror_w": 8.0,
-    "mirror_l": 8.0,
     "tail_current": 8e-6,
     "pair_gm_id": 20.0,
     "mirror_gm_id": 7.8,
@@ -33,9 +29,7 @@ DESIGN = {
     "switch_on_resistance": 150.0,
     "well_leakage": 30e-9,
 
-    # REF divider and its power-down header and footer
-    "divider_w": 1.0,
-    "divider_l": 604.0,
+    # REF divider (sizes read from pb_ref) and its power-down header and footer
     "divider_sheet": 325.0,
     "ref_header_on_resistance": 0.5e3,
     "ref_footer_on_resistance": 0.5e3,
@@ -90,8 +84,50 @@ VDD_TT = 1.80
 TEMPERATURE_TT = 27.0
 
 
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
 class BudgetError(Exception):
     pass
+
+
+def cell_devices(cell, folder=CELLS):
+    # instance name to its w and l, from the cell's own netlist
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise BudgetError(f"no netlist {path}")
+    devices = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0][0] in "xXmM":
+            continue
+        sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        if "w" in sizes and "l" in sizes:
+            devices[fields[0].lower()] = (float(sizes["w"]), float(sizes["l"]))
+    return devices
+
+
+def device_size(cell, instance, folder=CELLS):
+    devices = cell_devices(cell, folder)
+    if instance.lower() not in devices:
+        raise BudgetError(f"{cell} has no device {instance}")
+    return devices[instance.lower()]
+
+
+def series_leg(cell, prefix, folder=CELLS):
+    # a leg of repeated units in series: common width, summed length
+    units = [size for name, size in sorted(cell_devices(cell, folder).items()) if name.startswith(prefix.lower())]
+    if not units or len({width for width, _ in units}) != 1:
+        raise BudgetError(f"{cell} has no leg of equal-width units named {prefix}*")
+    return units[0][0], sum(length for _, length in units)
+
+
+def design_from_cells(design=None, folder=CELLS):
+    design = dict(DESIGN if design is None else design)
+    design["pair_w"], design["pair_l"] = device_size("pb_ota", "xinp", folder)
+    design["mirror_w"], design["mirror_l"] = device_size("pb_ota", "xmirror", folder)
+    design["divider_w"], design["divider_l"] = series_leg("pb_ref", "xru", folder)
+    return design
 
 
 def kit_folder(pdk_root=None):
@@ -334,10 +370,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         print("budget: computing the residual error budget", flush=True)
-        budget = residual_budget(DESIGN, arguments.tables)
+        print("budget: reading device sizes from cells/", flush=True)
+        design = design_from_cells()
+        budget = residual_budget(design, arguments.tables)
         print(format_budget(budget))
         print("budget: reading corner shifts and kt1 from the kit", flush=True)
-        balance = balance_prediction(DESIGN, table_folder=arguments.tables)
+        balance = balance_prediction(design, table_folder=arguments.tables)
         print(format_balance(balance), end="")
     except (BudgetError, tables.TableError) as error:
         print(f"budget: {error}", file=sys.stderr)

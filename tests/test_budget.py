@@ -31,7 +31,7 @@ def test_pair_term_and_total_follow_root_sum_of_squares():
 
 
 def test_pair_degeneration_raises_the_mirror_share():
-    plain = dict(budget.DESIGN, pair_degeneration=0.0, mirror_degeneration=0.0)
+    plain = dict(budget.design_from_cells(), pair_degeneration=0.0, mirror_degeneration=0.0)
     degenerated = dict(plain, pair_degeneration=1.0)
     share = {name: value for name, _, value in budget.residual_budget(plain)["terms"]}
     doubled = {name: value for name, _, value in budget.residual_budget(degenerated)["terms"]}
@@ -87,3 +87,19 @@ def test_sf_skew_scales_with_the_delvto_geometry_terms():
     print(f"sf skew {skew * 1e3:.1f} mV wants {swing:.3f} V of well")
     assert swing == pytest.approx((-0.027 * nfet_scale - 0.037 * pfet_scale) / 0.225)
     assert swing < -0.2
+
+
+def test_sizes_are_read_from_the_cell_netlists(tmp_path):
+    (tmp_path / "pb_ota.spice").write_text(
+        "* pb_ota\nxinp d g s b sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=1 ad=1 ps=1 pd=1 $ pair\n"
+        "xmirror m m VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=7\n")
+    (tmp_path / "pb_ref.spice").write_text(
+        "* pb_ref\nxru1 a b VSS sky130_fd_pr__res_high_po w=1 l=100\nxru2 b c VSS sky130_fd_pr__res_high_po w=1 l=50\n")
+    design = budget.design_from_cells(folder=tmp_path)
+    assert (design["pair_w"], design["pair_l"]) == (12.0, 3.0)
+    assert (design["mirror_w"], design["mirror_l"]) == (5.0, 7.0)
+    assert (design["divider_w"], design["divider_l"]) == (1.0, 150.0)
+    (tmp_path / "pb_ref.spice").write_text("* pb_ref\nxru1 a b VSS sky130_fd_pr__res_high_po w=1 l=100\n"
+                                          "xru2 b c VSS sky130_fd_pr__res_high_po w=2 l=50\n")
+    with pytest.raises(budget.BudgetError):
+        budget.design_from_cells(folder=tmp_path)
