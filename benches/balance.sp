@@ -1,5 +1,10 @@
 pulley-bias detector balance
-.include ../cells/pb_core.spice
+.include ../cells/pb_ctl.spice
+.include ../cells/pb_bias.spice
+.include ../cells/pb_vlim.spice
+.include ../cells/pb_ref.spice
+.include ../cells/pb_det.spice
+.include ../cells/pb_ota.spice
 
 * Supply and enable
 vdd vdd 0 {vdd}
@@ -9,15 +14,22 @@ ven en_src 0 {vdd}
 ren en_src en 100
 cen en 0 5f
 
-* Core with the detector well swept apart from the driven well
-xdut vdd 0 en vpw pws vpw pb_core
+* Sense blocks as pb_core wires them, with the detector well swept
+xctl vdd 0 en bias_ok nbias block_en block_en_b run run_b hold_g pb_ctl
+xbias vdd 0 block_en block_en_b nbias pbias bias_ok pb_bias
+xvlim vdd 0 block_en block_en_b pbias vlim pb_vlim
+xref vdd 0 block_en block_en_b ref pb_ref
+xdet vdd 0 block_en block_en_b nbias pbias pws detect pb_det
 vpws pws 0 0.2
-cwell vpw 0 50p
-rwell vpw 0 10meg
+
+* The op-amp is parked and loads DETECT with its input only.
+* Running it open loop would flip its output at the balance point, and each sweep point
+* would then need gmin stepping.
+xota vdd 0 0 vdd nbias pbias detect ref vlim out 0 pb_ota
 
 .control
 set num_threads=1
-save v(pws) v(xdut.detect) v(xdut.ref) v(xdut.vlim) v(xdut.bias_ok) v(vdd)
+save v(pws) v(detect) v(ref) v(vlim) v(bias_ok) v(vdd)
 dc vpws 0 0.45 0.005
 write balance.raw
 .endc

@@ -235,8 +235,8 @@ def wake(folder):
 
 def balance(folder):
     plot = _read(folder, "balance")
-    return balance_figures(plot.axis, plot.trace("v(xdut.detect)").real, plot.trace("v(xdut.ref)").real,
-                           plot.trace("v(xdut.vlim)").real, plot.trace("v(xdut.bias_ok)").real,
+    return balance_figures(plot.axis, plot.trace("v(detect)").real, plot.trace("v(ref)").real,
+                           plot.trace("v(vlim)").real, plot.trace("v(bias_ok)").real,
                            _supply(plot))
 
 
