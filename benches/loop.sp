@@ -31,19 +31,26 @@ vinject inject 0 0 ac 1
 set num_threads=1
 save v(vpw) v(pws) v(target) v(vdd) v(xmain.detect) v(xmain.ref) v(xmain.bias_ok)
 
-* move the shift until the driven well sits at the target
-set shift = 0
-repeat 8
-  alter vshift dc = $shift
+* bisect the shift until the driven well sits at the target
+* The well rises with the shift, and a railed well carries no slope to follow.
+let low = -1.5
+let high = 1.5
+repeat 24
+  let middle = (low + high) / 2
+  alter vshift dc = middle
   op
   let error = v(target) - v(vpw)
   if abs(error) < 0.2m
     break
   end
-  let next = $shift + error
-  set shift = "$&next"
+  if error > 0
+    let low = middle
+  else
+    let high = middle
+  end
 end
-echo "shift_v = $shift"
+let shift = middle
+echo "shift_v = $&shift"
 write loop_op.raw
 
 ac dec 40 100 100meg
