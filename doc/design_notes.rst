@@ -41,7 +41,7 @@ The beta multiplier's current first followed VDD by about 12 %/V, because a weak
 VLIM at 0 C
 -----------
 
-The first pb_vlim starved its PNP at 0 C because the series resistor took most of the 2 Iu emitter current. Three units into the emitter, two injected at VLIM and a 770-square resistor give zero slope at tt. VLIM stays between 384.0 and 394.3 mV over 135 combinations of process, passives, temperature and supply (block bench with pb_bias).
+The first pb_vlim starved its PNP at 0 C because the series resistor took most of the 2 Iu emitter current. Three units into the emitter, two injected at VLIM and a 770-square resistor give zero slope at tt. VLIM is printed by the balance bench at every corner, and ``make crossings`` records it at the crossings.
 
 Op-amp
 ------
@@ -63,4 +63,19 @@ When EN rises after a hold, the switch closes with the output gate still parked 
 Array instantiation time
 ------------------------
 
-Each of the array's 1536 kit MOSFET instances costs about 25 ms to set up in ngspice, so every bench with the array spends about 45 s before its first time step. A DC sweep of the closed loop through the array did not finish in 17 minutes. The loop bench now moves its shift source with six operating points instead of a sweep.
+Each of the array's 1536 kit MOSFET instances costs about 25 ms to set up in ngspice, so every bench with the array spent about 45 s before its first time step and CI took about 36 minutes. The benches now load a folded array, one cell for each stored value with its kit devices at m = 128, and the wake bench at tt takes about 4 s. ``make array-check`` compares the folded array with the full one and writes ``doc/array_check.rst``. The well current at 0.2 and 0.39 V and the well capacitance agree within 0.01 % at 27 and 85 C, and the tt wake-up is 3.4794 us with either array.
+
+Figures printed for a dead generator
+------------------------------------
+
+With the start-up branch dead, the detector's resistive load idled DETECT at VDD/2, so the residual bench printed 2.2 mV at tt and the wake bench gave rail_ok and in_control at sf. Every closed-loop figure is now printed only when bias_ok was high while EN was last high (at the end of the run, or 10 ns before EN's falling edge in the hold, refresh and supply benches), and pd_ua only when bias_ok is low in its window. The balance bench prints its balance point only when bias_ok stays high over the whole sweep.
+
+Loop bench off its operating point
+----------------------------------
+
+The loop bench moved its shift source with six linear steps and printed a margin wherever it stopped, and at a railed corner each step moved the shift by only the well error. It now bisects the shift over 24 operating points, prints pm_deg only when the driven well lies within 1 mV of its target, and runs a second time at a 0.05 V well (row phase_margin_low_well), where the output stage's sink leaves saturation.
+
+Balance bench convergence
+-------------------------
+
+In signoff's runs every point of the balance sweep needed gmin stepping, and a mismatch sample took 20 to 70 s, although the same deck ran in 2 to 5 s from a shell. Parking the op-amp, whose output flipped at the balance point, did not remove the stepping, so the cause lies elsewhere and is not known. The op-amp is still parked in the balance bench, because it only loads DETECT there.
