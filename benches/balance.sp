@@ -15,17 +15,17 @@ ren en_src en 100
 cen en 0 5f
 
 * Sense blocks as pb_core wires them, with the detector well swept
-xctl vdd 0 en bias_ok nbias block_en block_en_b run run_b hold_g pb_ctl
+xctl vdd 0 en bias_ok nbias block_en block_en_b on on_b preset preset_b run run_b hold_g pb_ctl
 xbias vdd 0 block_en block_en_b nbias pbias bias_ok pb_bias
 xvlim vdd 0 block_en block_en_b pbias vlim pb_vlim
 xref vdd 0 block_en block_en_b ref pb_ref
-xdet vdd 0 block_en block_en_b nbias pbias pws detect pb_det
+xdet vdd 0 block_en block_en_b nbias pws detect pb_det
 vpws pws 0 0.2
 
 * The op-amp is parked and loads DETECT with its input only.
 * Running it open loop would flip its output at the balance point, and each sweep point
 * would then need gmin stepping.
-xota vdd 0 0 vdd nbias pbias detect ref vlim out 0 pb_ota
+xota vdd 0 0 vdd 0 vdd 0 vdd nbias pbias detect ref vlim out 0 0 pb_ota
 
 .control
 set num_threads=1

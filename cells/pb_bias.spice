@@ -46,11 +46,6 @@ xi2p bias_ok okb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps
 xms1 pgate okb inj VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about 6 uA kick
 xms2 inj en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* zero-state keeper
-* Hold ngate low until the detector sees a running core. Without it the zero state is
-* unstable (loop gain K at low current), and leakage starts the core on its own.
-xkeep1 ngate okb keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about half the kick
-xkeep2 keep okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ stacked, the single L = 20 bin is fatal at ss
 
 * power-down clamps
 xpd1 pgate en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -72,7 +67,6 @@ cw_mid6 mid6 VSS 2f
 cw_sense sense VSS 2f
 cw_okb okb VSS 2f
 cw_inj inj VSS 1f
-cw_keep keep VSS 1f
 cw_pbias pbias VSS 5f
 cw_nbias nbias VSS 5f
 cw_ok bias_ok VSS 2f

@@ -3,16 +3,16 @@
 
 * Sequencing and bias
 * Block enables are named apart from EN, because SPICE node names ignore case.
-xctl VDD VSS EN bias_ok nbias block_en block_en_b run run_b hold_g pb_ctl
+xctl VDD VSS EN bias_ok nbias block_en block_en_b on on_b preset preset_b run run_b hold_g pb_ctl
 xbias VDD VSS block_en block_en_b nbias pbias bias_ok pb_bias
 xvlim VDD VSS block_en block_en_b pbias vlim pb_vlim
 
 * Sense
 xref VDD VSS block_en block_en_b ref pb_ref
-xdet VDD VSS block_en block_en_b nbias pbias PWS detect pb_det
+xdet VDD VSS block_en block_en_b nbias PWS detect pb_det
 
 * Drive
-xota VDD VSS run run_b nbias pbias detect ref vlim out LIMS pb_ota
+xota VDD VSS on on_b preset preset_b run run_b nbias pbias detect ref vlim out LIMS VPW pb_ota
 xhold VSS hold_g out VPW pb_hold
 
 * Estimated wire loads

@@ -1,24 +1,26 @@
 * pb_ota well driver op-amp
-.subckt pb_ota VDD VSS run run_b nbias pbias inp inn vlim out sense
+.subckt pb_ota VDD VSS on on_b preset preset_b run run_b nbias pbias inp inn vlim out sense well
 
-* local bias, gated by run
-* The pbias and nbias devices are repeated rather than widened, because pfet_01v8 current does not scale with W across the model bins (W=8 gives 2.5 uA, not 4 uA).
+* Local bias
 xfeedn1 nfeed pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 4 uA, unit copies of the pbias device
 xfeedn2 nfeed pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xfeedn3 nfeed pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xfeedn4 nfeed pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xgaten nfeed run ngate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgaten nfeed on ngate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdioden ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ L 2 sets the sink output resistance
-xparkn ngate run_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfeedp1 pfeed nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 uA, unit copies of the nbias device
-xfeedp2 pfeed nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgatep pgate run pfeed VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiodep pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 uA local diode
-xparkp pgate run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xparkn ngate on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfeedp pfeed ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 4 uA, one tail unit, so PMOS and NMOS copies track
+xgatep pgate on pfeed VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiodep pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 uA local diode
+xparkp pgate on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* input stage
-xtail1 tail ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 uA tail
-xtail2 tail ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Input stage
+xtfeed1 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtfeed2 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtdiode1 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtdiode2 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtail1 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 uA tail
+xtail2 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdegp src1 tail VSS sky130_fd_pr__res_high_po w=1.41 l=111.5 $ 26 kOhm, Gm near 28 uS for a 0.43 MHz crossover
 xdegn src2 tail VSS sky130_fd_pr__res_high_po w=1.41 l=111.5
 xinp drive inp src1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ lvt for headroom at 0.81 V common mode, 80 um2 for offset
@@ -26,49 +28,67 @@ xinn mirror inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps
 xmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt keeps the input pair out of triode
 xload drive mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* output stage
-xdrv out drive VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=0.5 as=139.2 ad=139.2 ps=960.58 pd=960.58 $ gm/ID 17 for gm6 near 1.5 mS
-xsink out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 as=52.2 ad=52.2 ps=360.58 pd=360.58 $ 90 uA sink
+* Output stage
+xdrv out drive VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=0.5 as=139.2 ad=139.2 ps=960.6 pd=960.6 $ gm/ID 17 for gm6 near 1.5 mS
+xsink out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 as=52.2 ad=52.2 ps=360.6 pd=360.6 $ 90 uA sink
 
 * Miller compensation
 xcc drive miller sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF
-xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm, LHP zero near the 100 pF well pole
+xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xrzsw miller preset out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* limit stage
-xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 25 uA tail, sets the clamp at VLIM
+* Limit stage
+xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 uA tail
 xltail2 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail3 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail4 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail5 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail6 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail7 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail8 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail9 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail10 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail11 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail12 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltail13 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half unit, trims the clamp level
-xlout lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ weak inversion for a sharp knee
-xlsink lsink lsink VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ matches the clamp side's drain voltage, so the pair has no built-in offset
-xlref clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ dead zone, absorbs the first 8 uA
+xlout lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6
+xlsink lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xlref clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6
+xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ dead zone
 xdead2 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xldiode clamp clamp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xlmir fold clamp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xfdiode fold fold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xfout1 drive fold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gain 2 into the output gate
-xfout2 drive fold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xldiode clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xlsteer mirror clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* park
-* The output gate is held at VDD and OUT at VSS, so the output device cannot conduct on a supply ramp.
-xparkd drive run VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xparko out run_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Preset follower
+xptail1 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptail2 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptail3 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptail4 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptail5 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptail6 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpsw ptail preset_b psrc VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpwell pa well ptail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xpout pb out ptail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xpad pa pa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpbd pb pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpfo pf pa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpfd pf pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpdn1 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpdn2 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpdn3 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpdn4 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpup1 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpup2 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpup3 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpup4 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpka pa preset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpkb pb preset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpkf pf preset VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpkt ptail preset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* estimated wire load
+* Park
+xparkd drive on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xparko out on_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* Estimated wire load
 cw_nfeed nfeed VSS 2f
 cw_ngate ngate VSS 10f
 cw_pfeed pfeed VSS 2f
-cw_pgate pgate VSS 5f
+cw_pgate pgate VSS 8f
 cw_tail tail VSS 5f
 cw_src1 src1 VSS 3f
 cw_src2 src2 VSS 3f
@@ -77,6 +97,12 @@ cw_drive drive VSS 10f
 cw_miller miller VSS 5f
 cw_out out VSS 20f
 cw_ltail ltail VSS 5f
+cw_lsink lsink VSS 3f
 cw_clamp clamp VSS 3f
-cw_fold fold VSS 3f
+cw_tgate tgate VSS 5f
+cw_psrc psrc VSS 5f
+cw_ptail ptail VSS 3f
+cw_pa pa VSS 3f
+cw_pb pb VSS 3f
+cw_pf pf VSS 3f
 .ends pb_ota
