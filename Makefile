@@ -24,9 +24,9 @@ $(VENV)/.done:
 tables: venv
 	$(PY) -m pulley.tables build/tables
 
-# Print the error budget and the balance prediction
+# Print the error budget, the balance prediction and the simulated rows of the last signoff run
 budget: venv
-	$(PY) -m pulley.budget
+	$(PY) -m pulley.budget $(if $(wildcard build/signoff/pulley_bias/spec/values.csv),--run build/signoff/pulley_bias)
 
 # Type out the bench array, folded and full
 array:

@@ -1,17 +1,24 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was built, with its cause and its fix. Figures are schematic-level ngspice runs at tt unless stated.
+Each entry is a failure met while the design was built, with its cause and its fix. Figures are schematic-level ngspice runs at tt unless stated.
 
-Detector balance drifts with temperature
-----------------------------------------
+Detector balance drifted with temperature and common shifts
+------------------------------------------------------------
 
-The detector's balance point moves by roughly 8 mV of well per kelvin. At tt it balances at a well of 0.20 V at 27 C, but near 0.04 V at 0 C and above 0.45 V at 85 C (detector alone, ideal PTAT currents). The cause is the kit's threshold temperature coefficients: a pfet_01v8 diode's gate voltage falls by 1.4 to 2.7 mV/K, a nfet_01v8 diode's by 0.3 to 1.1 mV/K, and the short P1 device adds its own large coefficient. A search over device lengths and current densities did not find a first-order cancellation, and the kit's binned kt1 values differ by at least 0.11 at every size. This is not fixed. The balance windows at ss_cold and ff_hot and the temperature window stay on the pending list, and a compensation term (for example a supra-PTAT current into P0) is the next step.
+The first detector balanced at -0.033, 0.203 and 0.640 V of well at 0, 27 and 85 C, and at -0.064 and 0.477 V at ss and ff (1.8 V, 27 C). Its short P0 and P1 carried most of the drift and 82 % of the mismatch. The cause was a topology in which a short, minimum-area PMOS set the balance, with nothing to cancel the kit's own N-minus-P threshold drift.
+
+The detector now uses long and wide devices throughout the drop and output paths. N0 sits in a p-well pocket tied to its source, so only N1 senses the driven well and VDD no longer reaches the balance through N0's body. P1's gate sees the N0 drop plus a resistor-tapped fraction (0.42) of the drop of a PMOS (Px) matched to P1, and N1's gate sees a tapped fraction (0.51) of the P0 drop, so that a common shift of both thresholds moves P1 and N1 by nearly the same amount. The tap currents are drawn from the PTAT feeds of N0 and P0, and the tap ratios and feed currents were fitted to the detector's own balance at 0, 27 and 85 C. The temperature term therefore comes from the taps and feeds and not from a separate PTAT-minus-ZTAT source. The balance is now 0.197, 0.199 and 0.197 V at 0, 27 and 85 C, 0.196 and 0.201 V at 1.62 and 1.98 V, 0.216 V at ss_cold and 0.201 V at ff_hot (balance bench, schematic, nominal).
+
+Slow settling tail from N1's gate divider
+-----------------------------------------
+
+With the new detector the tt wake-up grew from 2.0 to 3.6 us and ss_cold to 5.9 us, and the loop showed more than 90 degrees of margin, the mark of a pole-zero doublet. The well couples into N1's gate through its gate-to-body capacitance, and the tap divider's 325 kOhm let that charge decay in about 0.5 us. Compensating the divider with MIM capacitors removed the doublet but slowed the detector's own start from power-down, and the tt wake-up rose to 10.5 us. The P0 branch was scaled by four instead (four feed units, four P0 devices, a quarter of the divider resistance), which keeps every ratio and leaves the balance within 1 mV. The wake-up is now 2.5 us at tt and 4.4 us at ss_cold.
 
 Regular pfet_01v8 threshold near 1 V
 ------------------------------------
 
-A first detector sized for equal device lengths put P1 in deep subthreshold (VSG 0.71 V against a threshold of 0.96 V at L = 1 um), so DETECT sat at ground. The pfet_01v8 threshold falls to about 0.65 V at L = 0.15 um, so P0 and P1 are short devices and the balance is set by the width of P1. The lvt PMOS would balance more easily, but its corner shift at sf (-149 mV) does not track the regular device that the array uses, so it is not used in the detector.
+A first detector sized for equal device lengths put P1 in deep subthreshold (VSG 0.71 V against a threshold of 0.96 V at L = 1 um), so DETECT sat at ground. The pfet_01v8 threshold falls to about 0.65 V at L = 0.15 um, so the first cut used short P0 and P1 devices, whose mismatch and drift then set the balance. The redesign keeps the PMOS devices at L = 0.35 um and 35 um2 and gives P1 more drive through the Px tap instead. The lvt PMOS would balance more easily, but its corner shift at sf (-149 mV) does not track the regular device that the array uses, so it is not used in the detector.
 
 Temperature cannot be changed from a control block
 --------------------------------------------------
@@ -36,7 +43,7 @@ Devices on nbias and pbias do not scale with width across the kit's model bins. 
 Bias core
 ---------
 
-The beta multiplier's current first followed VDD by about 12 %/V, because a weak-inversion nfet_01v8 gains about 17 %/V of current with drain voltage even at L = 4 um. lvt NMOS cascodes and an L = 4 um lvt PMOS mirror bring this down to 1.7 % over 1.62 to 1.98 V. The zero-current state was not stable: with the injector off, leakage started the core about 17 us into a ramp, so a weak keeper holds the core off until the half-current detector sees it running. Without the keeper, the planted start-up fault would not fail. The first half-current detector read a node that the injector itself pulls, and released the start-up at 0.95 V of VDD. It now reads a copy from pbias.
+The beta multiplier's current first followed VDD by about 12 %/V, because a weak-inversion nfet_01v8 gains about 17 %/V of current with drain voltage even at L = 4 um. lvt NMOS cascodes and an L = 4 um lvt PMOS mirror bring this down to 1.7 % over 1.62 to 1.98 V. The first cut held the zero-current state with a weak keeper, so that the planted start-up fault would fail. That made the zero state stable for a design reason that did not exist, and the keeper was removed. With the injector tied off, the core now stays off through the whole 24 us start-up run at tt and sf, so the fault is still caught by the real t90 figure, and with the injector working t90_us is 0 at every corner. The first half-current detector read a node that the injector itself pulls, and released the start-up at 0.95 V of VDD. It now reads a copy from pbias.
 
 VLIM at 0 C
 -----------
@@ -55,10 +62,20 @@ At fs and ff_hot, where DETECT sits far above REF, the well settled at 0.425 and
 
 The limit loop bench first held the detector well at 0 V. At sf and ss_cold the detector balances near -0.4 V, so DETECT stayed below REF, the limit never engaged and no crossover was found. The bench now holds the detector well at -0.8 V.
 
-Refresh empties the held well
+Refresh emptied the held well
 -----------------------------
 
-When EN rises after a hold, the switch closes with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage then follows the charge on the capacitor and drags the well to about 0 V, a dip of about 200 mV, before the loop recovers in about 3.5 us. Holding the output gate at low impedance instead shares the capacitor's charge with the well (about 31 mV). The fix, a preset of the output gate and of OUT near the well before the switch closes, is not built, and the refresh_dip row is pending.
+When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.4 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now below 1 mV at every corner.
+
+Limit loop bench without an operating point
+-------------------------------------------
+
+The limit loop bench broke the loop with a 1 MH inductor. At ss_cold with the new op-amp the operating point failed, ngspice fell back to a transient one, and the bench reported the well at 0.708 V. The bench now drives the limit stage's sense input from a source and bisects it until the well equals it, then runs the AC analysis with the loop open at that point.
+
+Well overshoot on a supply ramp
+-------------------------------
+
+At fs on the 10 us ramp the well reaches VLIM at about 1 V/us while VDD is still rising, VLIM itself sits at 0.397 to 0.403 V, and the limit stage engages only after the well has passed it. The well peaks at 0.418 V and settles at 0.386 V. A smaller dead zone in the limit stage made the clamp engage earlier but moved the clamp level to 0.34 V at fs, so it was not kept. This is still open.
 
 Array instantiation time
 ------------------------

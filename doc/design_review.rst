@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan added three more cases. The table lists each failing case, how the design answers it, and the bench or row in ``signoff/pulley_bias.toml`` that covers it. Where the cover is not built yet, the case also stands in ``signoff/pending``.
+The plan was reviewed before design work, once more after a second reading, and again after the first transistor cut. Each table lists the failing case, how the design answers it, and the bench or row in ``signoff/pulley_bias.toml`` that covers it. Where the cover is not met or not built yet, the case also stands in ``signoff/pending``. The numbers of the first and third tables follow the review's own numbering.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +18,13 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - 1
      - fs: an NMOS limit pair with its gates near 0.40 V conducts only once OUT passes about 0.55 V, so the upper limit cannot clamp
      - high
-     - pb_ota's limit stage is a pfet_01v8_lvt pair comparing the well with VLIM, with matched drain loads, a 25 uA tail (about three times the first stage) and an 8 uA dead zone
+     - pb_ota's limit stage is a pfet_01v8_lvt pair comparing the well with VLIM, with a 24 uA tail (three times the first stage) and a dead zone. Its clamp current steers the first stage's tail and mirror (rows 25 and 30)
      - wake at fs (rail, wake_peak); limloop bench and the limit_margin row
    * - 2
      - A VLIM of 2/9 VDD is 0.36 V at 1.62 V and 0.44 V at 1.98 V
      - high
      - pb_vlim sums a PNP's Vbe and the PTAT current into res_high_po for a supply-independent 0.39 V
-     - vlim row on the balance bench at every corner; crossings not run yet
+     - vlim row on the balance bench at every corner; crossings run
    * - 3
      - fs: a well regulating near 0.48 V passed the rail figure
      - high
@@ -30,8 +33,8 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - 4
      - The balance point follows the bias current, temperature and supply
      - high
-     - N0 and P0 run in weak inversion from PTAT currents. The temperature drift is not fixed (see the design notes)
-     - balance_tt, balance_ss_cold and balance_ff_hot rows; the temperature window is not built yet
+     - Detector redesigned (rows 17, 18, 27 and 28)
+     - balance_tt, balance_ss_cold and balance_ff_hot rows; balance_temperature and balance_supply rows
    * - 5
      - ff_hot: a well at 0.30 V leaks about 370 nA and droops about 41 mV in 10 us
      - high
@@ -40,22 +43,22 @@ The plan was reviewed before design work, and a second reading of the plan added
    * - 6
      - A large k_det or a long switch puts the well pole below the crossover
      - high
-     - k_det near -1.35, gm6 of 1.54 mS, switch W/L of 60 with R_on of 150 Ohm or less
+     - k_det of -1.0 to -1.6 at tt, ss_cold and ff_hot, gm6 of 1.54 mS, switch W/L of 60 with R_on of 150 Ohm or less
      - loop bench at every corner and load (pm_deg, fc_khz, k_det); the well pole is not printed yet
    * - 7
      - ff_hot with EN low: the start-up branch feeds the clamped bias, 1 to 30 uA
      - high
      - The injector is in series with an en-gated switch and carries no current in power-down
-     - supply bench (powerdown_current at ff_hot); planted fault startup_never_fires
+     - supply bench (powerdown_current at ff_hot); planted faults startup_never_fires and startup_never_fires_function
    * - 8
      - Slew of 0.05 to 0.2 V/us makes the fs wake-up end near 5 us
      - high
      - Degenerated input pair (I_tail/Gm of 0.28 V), Cc of 10 pF, 0.8 V/us slew
-     - wake bench at every corner; crossings not run yet
+     - wake bench at every corner; crossings run
    * - 9
      - sf and fs: the break inductor closes the DC loop on a railed point with no crossover
      - medium
-     - The loop bench moves a source in series with the inductor until the driven well sits at 0.2 V. The phase-margin code raises rather than returns a number when the gain never crosses 0 dB
+     - The loop bench bisects a source in series with the inductor until the driven well sits within 0.2 mV of its target. The phase-margin code raises rather than returns a number when the gain never crosses 0 dB
      - loop bench at sf and fs; pytest cases with no crossing
    * - 10
      - fs: the limit loop's stability was never shown
@@ -73,37 +76,140 @@ The plan was reviewed before design work, and a second reading of the plan added
      - OUT is parked at VSS. The refresh dip that remains is case 13
      - refresh bench (refresh_dip, refresh_peak)
    * - 13
-     - tt refresh: with the output gate at VDD the output PMOS is still off when the switch closes, and the 90 uA sink empties the held well
-     - high
-     - Still open. The dip is about 200 mV at tt. A preset of the output gate and of OUT before the switch closes is the planned fix
-     - refresh_dip and refresh_time rows, pending
-   * - 14
      - Start-up figures passed a dead bias: t90 of 0, and no crossing at ss_cold
      - medium
      - t90_us is taken from the ramp's own crossing time and is not printed when the final current is below half its design value
      - startup bench; planted fault startup_never_fires must fail bias_startup
-   * - 15
+   * - 14
      - sf: wake_us undefined when the well never leaves its band; fs: the model had no clamp
      - medium
      - wake_us is 0 when VPW never leaves the 5 mV band. The model is not built yet
      - pytest flat-trace case; model row pending
-   * - 16
+   * - 15
      - Fast and hot at low supply was missing from the crossings
      - medium
      - Added to the crossing list
-     - crossings not run yet
-   * - 17
+     - crossings run (``doc/crossings.rst``)
+   * - 16
      - diode_pw2nd_05v5 stood for the p-well to deep n-well junction
      - low
      - The kit's diode_pw2dn is the right device, but its model gives a phantom 10 uS current in ngspice, so the bench leaves it out (design notes)
      - bench array netlist
-   * - 18
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
      - fs at 1.98 V and 85 C: the well rails at 0.39 V and the array leaks about 3.5 uA, so 20 mV is lost in about 0.4 us
      - high
-     - The hold bench also runs at fs, 1.98 V, 85 C. The datasheet states the longest hold from the worst corner
+     - The hold bench also runs at fs, 1.98 V, 85 C. The hold bench prints hold_us, the time to 20 mV of droop. The row is out of reach while the well rails at VLIM (143 mV in 10 us), and it stays on the pending list
      - hold_droop_fs_hot row
-   * - 19
+   * - S2
      - On a supply ramp power-down waits for bias_ok, but bias_ok needs power-down released
      - high
      - pb_bias and the sense blocks start on EN through pb_ctl's block enable. pb_ota and the switch release at bias_ok, in the same order for an EN edge and a ramp
      - startup bench; wake bench
+   * - S3
+     - tt refresh: with the output gate at VDD the output PMOS is still off when the switch closes, and the 90 uA sink empties the held well
+     - high
+     - Fixed by the preset of row 19
+     - refresh_dip and refresh_time rows at every corner
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists and waveforms at tt, with a few benches run at one corner each. Rows 27 to 31 came from a last reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - tt: the detector balanced at -0.033, 0.203 and 0.640 V at 0, 27 and 85 C, and at -0.064 and 0.477 V at ss and ff
+     - high
+     - pb_det was redesigned. N0 sits in a pocket of its own, P1 is driven by the N0 drop plus a tapped fraction of a matched PMOS drop, N1 by a tapped fraction of the P0 drop, so N and P pull DETECT equally hard. The tap ratios and the feed currents set the temperature term to the detector's own drift. The balance is 0.197, 0.199 and 0.197 V at 0, 27 and 85 C
+     - balance_tt, balance_temperature, balance_ss_cold, balance_ff_hot rows; ss and ff at 1.8 V in the crossings run
+   * - 18
+     - tt, 30 samples: balance 0.115 to 0.305 V, 82% from a 0.7 by 0.15 um P1
+     - high
+     - The drop and output devices are large (pfet_01v8 at 100 by 0.35 um, nfet_01v8 at 125 by 0.25 um and 240 by 1 um), and the feed copies are degenerated by 0.22 to 0.45 V of res_high_po, so their matching is set by the resistors. 3 sigma of 30 samples is 0.188 to 0.210 V at tt
+     - balance_tt row, 30 samples
+   * - 19
+     - tt: the parked output gate slewed 1.8 us before the well moved, and a refresh emptied the held well (201 mV dip)
+     - high
+     - pb_ctl now releases in the order bias_ok, preset, run, switch. During preset a gated follower of about 100 uA sets the output gate from a comparison of OUT with the held well, so OUT meets the well from VDD's side before the switch closes
+     - wake, refresh_dip and refresh_time rows at every corner
+   * - 20
+     - tt with the start-up branch dead: residual 2.2 mV and, at sf, rail_ok and in_control of 1
+     - high
+     - Closed-loop figures are printed only when bias_ok was high while EN was last high
+     - startup_never_fires fails bias_startup, and startup_never_fires_function fails function
+   * - 21
+     - The start-up keeper made the zero state stable, and the notes said it was there for the fault
+     - high
+     - Keeper removed. With the injector dead the core stays off for the whole 24 us run, so the fault is caught by the real t90 figure
+     - bias_startup row and its fault
+   * - 22
+     - pytest passed with rail_ok reversed, the start-up current doubled and negated, and the hold bench reading EN's rising edge; abs() on currents
+     - medium
+     - Known-answer tests of every figure function on synthetic waveforms; currents keep their sign; as_printed carries its reason
+     - tests/test_figures.py
+   * - 23
+     - The loop bench could print a margin at a point it never reached, and nothing looked at a 0.05 V well
+     - medium
+     - pm_deg only within 1 mV of the target, reached by bisection; a second run at a 0.05 V well
+     - phase_margin and phase_margin_low_well rows
+   * - 24
+     - The longest hold was a straight-line extrapolation
+     - medium
+     - The hold bench holds for 100 us and prints hold_us, the time to 20 mV of droop
+     - hold bench at ff_hot and at fs, 1.98 V, 85 C
+   * - 25
+     - fs ramp: the well sat 14 mV above VLIM until the ramp ended
+     - medium
+     - The limit stage steers the first stage's tail and mirror, and the op-amp runs about 0.4 us after bias_ok, once VLIM has settled. The well still overshoots to 0.418 V when it first reaches VLIM on the ramp
+     - startup_peak row, pending
+   * - 26
+     - Each bench spent 45 s instantiating the array, and CI took 36 minutes
+     - medium
+     - Folded array, one cell for each stored value at m = 128, checked against the full one
+     - ``make array-check`` (``doc/array_check.rst``); CI time
+   * - 27
+     - ff_hot: the windows did not add up, and VDD had no allocation
+     - high
+     - N0 sits in a p-well pocket tied to its source, so only N1 senses the driven well. The balance is 0.196 and 0.201 V at 1.62 and 1.98 V, and 0.181 to 0.220 V at ff_hot over 30 samples
+     - balance_supply and balance_ff_hot rows
+   * - 28
+     - The temperature term was a spread, not a target
+     - medium
+     - The term was fitted to the detector's own balance at 0, 27 and 85 C. It comes from the tap ratios and the share of the feed currents that the taps draw, not from a separate PTAT-minus-ZTAT source, and no lvt device is used
+     - balance_temperature row
+   * - 29
+     - A 1:10 replica could not preset in time, and raising OUT from the well dipped it
+     - high
+     - The preset follower sinks or sources about 100 uA at the output gate for the preset window, and OUT is raised from VDD by the output device itself
+     - wake and refresh_dip rows
+   * - 30
+     - fs: the main pair and the ramp pushed 5 to 6 uA into the output gate, so OUT sat above VLIM
+     - high
+     - The clamp current now removes the first stage's tail current at its source. The limit loop's clamp level still varies from 0.352 V (sf) to 0.388 V (fs)
+     - startup_peak and limit_margin rows, pending
+   * - 31
+     - A bias_ok check at the end of the run would blank the hold and power-down rows
+     - medium
+     - bias_ok is sampled 10 ns before EN's last falling edge; pd_ua needs it low in its window
+     - hold_droop and powerdown_current rows

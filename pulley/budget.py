@@ -1,6 +1,7 @@
 # Residual error budget and detector balance prediction
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -40,10 +41,7 @@ DESIGN = {
     "res_high_po_ar": 2.06,
     "residual_limit_mv": 15.0,
 
-    # detector devices and the weights that P1 and N1 give to the thresholds they see
-    "detector_l": 1.0,
-    "detector_nfet_w": 4.0,
-    "detector_pfet_w": 2.0,
+    # detector output pair (sizes read from pb_det) and the weights of the thresholds they see
     "weight_n0": 0.5,
     "weight_n1": 0.5,
     "body_n0": 0.16,
@@ -127,6 +125,8 @@ def design_from_cells(design=None, folder=CELLS):
     design["pair_w"], design["pair_l"] = device_size("pb_ota", "xinp", folder)
     design["mirror_w"], design["mirror_l"] = device_size("pb_ota", "xmirror", folder)
     design["divider_w"], design["divider_l"] = series_leg("pb_ref", "xru", folder)
+    design["detector_nfet_w"], design["detector_nfet_l"] = device_size("pb_det", "xn1", folder)
+    design["detector_pfet_w"], design["detector_pfet_l"] = device_size("pb_det", "xp1", folder)
     return design
 
 
@@ -230,7 +230,8 @@ def first_stage(design, table_folder=None):
     return pair_gm_id * side, mirror_gm_id * side, source
 
 
-def residual_budget(design=DESIGN, table_folder=None):
+def residual_budget(design=None, table_folder=None):
+    design = design_from_cells() if design is None else design
     gm_pair, gm_mirror, source = first_stage(design, table_folder)
     pair_gm_eff = gm_pair / (1 + design["pair_degeneration"])
     mirror_gm_eff = gm_mirror / (1 + design["mirror_degeneration"])
@@ -264,20 +265,21 @@ def residual_budget(design=DESIGN, table_folder=None):
             "gm_pair": gm_pair, "gm_mirror": gm_mirror, "source": source}
 
 
-def skew_coefficients(design=DESIGN, pdk_root=None):
+def skew_coefficients(design=None, pdk_root=None):
+    design = design_from_cells() if design is None else design
     folder = kit_folder(pdk_root)
-    length = design["detector_l"]
-    nfet_w, pfet_w = design["detector_nfet_w"], design["detector_pfet_w"]
+    nfet_w, nfet_l = design["detector_nfet_w"], design["detector_nfet_l"]
+    pfet_w, pfet_l = design["detector_pfet_w"], design["detector_pfet_l"]
     coefficients = {"folder": folder}
     try:
-        coefficients["kt1_nfet"], coefficients["tnom_nfet"] = binned_kt1(folder, "nfet_01v8", nfet_w, length)
-        coefficients["kt1_pfet"], coefficients["tnom_pfet"] = binned_kt1(folder, "pfet_01v8", pfet_w, length)
-        coefficients["kt1_source"] = f"model bins at W = {nfet_w:g}/{pfet_w:g} um, L = {length:g} um"
+        coefficients["kt1_nfet"], coefficients["tnom_nfet"] = binned_kt1(folder, "nfet_01v8", nfet_w, nfet_l)
+        coefficients["kt1_pfet"], coefficients["tnom_pfet"] = binned_kt1(folder, "pfet_01v8", pfet_w, pfet_l)
+        coefficients["kt1_source"] = f"model bins at W/L = {nfet_w:g}/{nfet_l:g} and {pfet_w:g}/{pfet_l:g} um"
     except BudgetError as error:
         coefficients.update(kt1_nfet=design["kt1_nfet"], kt1_pfet=design["kt1_pfet"], tnom_nfet=27.0, tnom_pfet=27.0)
         coefficients["kt1_source"] = f"design constants ({error})"
-    coefficients["scale_nfet"] = geometry_scale(folder, "nfet_01v8", nfet_w, length)
-    coefficients["scale_pfet"] = geometry_scale(folder, "pfet_01v8", pfet_w, length)
+    coefficients["scale_nfet"] = geometry_scale(folder, "nfet_01v8", nfet_w, nfet_l)
+    coefficients["scale_pfet"] = geometry_scale(folder, "pfet_01v8", pfet_w, pfet_l)
     return coefficients
 
 
@@ -289,13 +291,14 @@ def weak_inversion_drive(design, slope, celsius):
     return slope * (thermal_voltage(celsius) * level - thermal_voltage(TEMPERATURE_TT) * design["inversion_log_tt"])
 
 
-def balance_prediction(design=DESIGN, pdk_root=None, table_folder=None):
+def balance_prediction(design=None, pdk_root=None, table_folder=None):
+    design = design_from_cells() if design is None else design
     coefficients = skew_coefficients(design, pdk_root)
     folder = coefficients["folder"]
     slope_nfet, slope_pfet = design["slope_nfet"], design["slope_pfet"]
     if table_folder:
-        slope_nfet = tables.slope_factor(tables.load(Path(table_folder) / "gmid_nfet_01v8.csv"), design["detector_l"])
-        slope_pfet = tables.slope_factor(tables.load(Path(table_folder) / "gmid_pfet_01v8.csv"), design["detector_l"])
+        slope_nfet = tables.slope_factor(tables.load(Path(table_folder) / "gmid_nfet_01v8.csv"), design["detector_nfet_l"])
+        slope_pfet = tables.slope_factor(tables.load(Path(table_folder) / "gmid_pfet_01v8.csv"), design["detector_pfet_l"])
     sensitivity = design["weight_n1"] * design["body_n1"] + design["weight_n0"] * design["body_n0"]
     weight = (design["weight_n0"] + design["weight_n1"]) / 2
 
@@ -348,7 +351,8 @@ def format_budget(budget):
 
 def format_balance(balance):
     coefficients = balance["coefficients"]
-    lines = ["Predicted well balance from the linear skew model (a prediction, not a simulation)",
+    lines = ["Well that would follow the kit's own skew, from the linear skew model (a prediction, not a",
+             "simulation). It leaves out the detector's fitted temperature term, so it shows what that term must cancel.",
              f"kt1 nfet {coefficients['kt1_nfet']:.3f}, pfet {coefficients['kt1_pfet']:.3f}"
              f" from {coefficients['kt1_source']}; well sensitivity {balance['sensitivity']:.3f} V/V;"
              f" slope n {balance['slope_nfet']:.2f} and {balance['slope_pfet']:.2f}",
@@ -364,9 +368,33 @@ def format_balance(balance):
     return "\n".join(lines) + "\n"
 
 
+def simulated_rows(run_folder):
+    # balance and residual rows as a signoff run printed them
+    path = Path(run_folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise BudgetError(f"no values.csv in {run_folder}/spec; run signoff first")
+    rows = []
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"].startswith(("balance", "residual")) and not row["row"].endswith("stretch"):
+                rows.append((row["row"], row["where"], float(row["value"]), row["unit"]))
+    if not rows:
+        raise BudgetError(f"{path} holds no balance or residual row")
+    return rows
+
+
+def format_simulated(rows, run_folder):
+    lines = [f"Simulated balance and residual from {run_folder} (schematic; 3 sigma rows give both bounds)",
+             f"{'Row':<22} {'Where':<32} {'Value':>10}"]
+    for name, where, value, unit in rows:
+        lines.append(f"{name:<22} {where:<32} {value:10.4g} {unit}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pulley.budget", description="Error budget and balance prediction")
     parser.add_argument("--tables", help="folder written by python -m pulley.tables, for gm/ID and slope factors")
+    parser.add_argument("--run", help="a signoff run folder, whose balance and residual rows are printed beside the budget")
     arguments = parser.parse_args(argv)
     try:
         print("budget: computing the residual error budget", flush=True)
@@ -377,6 +405,9 @@ def main(argv=None):
         print("budget: reading corner shifts and kt1 from the kit", flush=True)
         balance = balance_prediction(design, table_folder=arguments.tables)
         print(format_balance(balance), end="")
+        if arguments.run:
+            print()
+            print(format_simulated(simulated_rows(arguments.run), arguments.run), end="")
     except (BudgetError, tables.TableError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,8 @@ from pulley import budget
 # Fixed sizes for hand checks, apart from the design's own constants
 FIXED = dict(budget.DESIGN, pair_w=4.0, pair_l=4.0, mirror_w=8.0, mirror_l=4.0, pair_gm_id=10.5,
              pair_degeneration=1.0, mirror_degeneration=1.0, dc_gain_db=80.0, divider_w=1.0,
-             divider_l=620.0, detector_l=1.0, detector_nfet_w=2.0, detector_pfet_w=2.0)
+             divider_l=620.0, detector_nfet_w=2.0, detector_nfet_l=1.0,
+             detector_pfet_w=2.0, detector_pfet_l=1.0)
 
 
 def test_ref_term_matches_divider_mismatch_by_hand():
@@ -93,13 +94,30 @@ def test_sizes_are_read_from_the_cell_netlists(tmp_path):
     (tmp_path / "pb_ota.spice").write_text(
         "* pb_ota\nxinp d g s b sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=1 ad=1 ps=1 pd=1 $ pair\n"
         "xmirror m m VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=7\n")
+    (tmp_path / "pb_det.spice").write_text(
+        "* pb_det\nxn1 d t2 VSS pw sky130_fd_pr__nfet_01v8 w=240 l=1\nxp1 d t VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35\n")
     (tmp_path / "pb_ref.spice").write_text(
         "* pb_ref\nxru1 a b VSS sky130_fd_pr__res_high_po w=1 l=100\nxru2 b c VSS sky130_fd_pr__res_high_po w=1 l=50\n")
     design = budget.design_from_cells(folder=tmp_path)
     assert (design["pair_w"], design["pair_l"]) == (12.0, 3.0)
     assert (design["mirror_w"], design["mirror_l"]) == (5.0, 7.0)
     assert (design["divider_w"], design["divider_l"]) == (1.0, 150.0)
+    assert (design["detector_nfet_w"], design["detector_nfet_l"]) == (240.0, 1.0)
+    assert (design["detector_pfet_w"], design["detector_pfet_l"]) == (100.0, 0.35)
     (tmp_path / "pb_ref.spice").write_text("* pb_ref\nxru1 a b VSS sky130_fd_pr__res_high_po w=1 l=100\n"
                                           "xru2 b c VSS sky130_fd_pr__res_high_po w=2 l=50\n")
     with pytest.raises(budget.BudgetError):
         budget.design_from_cells(folder=tmp_path)
+
+
+def test_simulated_rows_are_read_and_a_missing_run_fails(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        'balance_tt,"tt, 3sigma of 30 samples",0.1875,V,schematic\n'
+        'residual_stretch,"tt, 3sigma of 30 samples",6.3,mV,schematic\n'
+        "vlim,tt,0.389,V,schematic\n")
+    assert budget.simulated_rows(tmp_path) == [("balance_tt", "tt, 3sigma of 30 samples", 0.1875, "V")]
+    with pytest.raises(budget.BudgetError):
+        budget.simulated_rows(tmp_path / "nothing")
