@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv tables budget array array-check crossings test pytest signoff wake clean
+.PHONY: all venv tables budget array array-check crossings results test pytest signoff wake clean
 
 all: tables budget
 
@@ -39,6 +39,10 @@ array-check: venv
 # Run each block's shortest bench at the crossings, about 10 minutes
 crossings: venv
 	$(PY) -m pulley.crossings doc/crossings.rst
+
+# Write the corner results of the last signoff run
+results: venv
+	$(PY) -m pulley.results build/signoff/pulley_bias doc/results.rst --label "the run folder of \`\`signoff run signoff/pulley_bias.toml\`\`"
 
 # Run the unit tests, then sign-off on every configuration
 test: pytest signoff

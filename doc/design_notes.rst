@@ -13,7 +13,7 @@ The detector now uses long and wide devices throughout the drop and output paths
 Slow settling tail from N1's gate divider
 -----------------------------------------
 
-With the new detector the tt wake-up grew from 2.0 to 3.6 us and ss_cold to 5.9 us, and the loop showed more than 90 degrees of margin, the mark of a pole-zero doublet. The well couples into N1's gate through its gate-to-body capacitance, and the tap divider's 325 kOhm let that charge decay in about 0.5 us. Compensating the divider with MIM capacitors removed the doublet but slowed the detector's own start from power-down, and the tt wake-up rose to 10.5 us. The P0 branch was scaled by four instead (four feed units, four P0 devices, a quarter of the divider resistance), which keeps every ratio and leaves the balance within 1 mV. The wake-up is now 2.5 us at tt and 4.4 us at ss_cold.
+With the new detector the tt wake-up grew from 2.0 to 3.6 us and ss_cold to 5.9 us, and the loop showed more than 90 degrees of margin, the mark of a pole-zero doublet. The well couples into N1's gate through its gate-to-body capacitance, and the tap divider's 325 kOhm let that charge decay in about 0.5 us. Compensating the divider with MIM capacitors removed the doublet but slowed the detector's own start from power-down, and the tt wake-up rose to 10.5 us. The P0 branch was scaled by four instead (four feed units, four P0 devices, a quarter of the divider resistance), which keeps every ratio and leaves the balance within 1 mV. The wake-up is now 2.4 us at tt and 4.1 us at ss_cold (``signoff run``, schematic).
 
 Regular pfet_01v8 threshold near 1 V
 ------------------------------------
@@ -65,7 +65,7 @@ The limit loop bench first held the detector well at 0 V. At sf and ss_cold the 
 Refresh emptied the held well
 -----------------------------
 
-When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.4 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now below 1 mV at every corner.
+When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.4 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now 6 mV or less at every corner (5.9 mV at ss_cold, ``signoff run``, schematic).
 
 Limit loop bench without an operating point
 -------------------------------------------

@@ -5,7 +5,7 @@ pulley-bias is an adaptive well-bias generator for the SRAM macros of a duty-cyc
 Every block is hand-written SPICE on the kit's devices, one block a file in `cells/`.
 
 ```
-            +--------+ block_en, run, hold_g
+            +--------+ block_en, preset, run, hold_g
   EN ------>| pb_ctl |<--- bias_ok ------------------------------+
             +--------+--------------------------------------+    |
   +---------+ nbias, pbias                                  |    |
@@ -24,25 +24,40 @@ Every block is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-The figures below come from the schematic (transistor level, estimated wire loads) at the typical corner (tt, 1.8 V, 27 C), from `signoff run signoff/pulley_bias.toml` and `signoff sim signoff/pulley_bias.toml BENCH --corner tt`. The other corners, mismatch at ss_cold and ff_hot, the layout and the model are reported by `signoff run`, and what is not met yet is listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor level, estimated wire loads) in `signoff run signoff/pulley_bias.toml`, with the folded bench array and 50 pF on the well. No figure comes from an extracted layout or from the model yet, because neither is built. `doc/results.rst` lists every figure of every bench at every corner from the same run, and `doc/crossings.rst` holds the crossings run.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Settled well | 0.203 V | 0.175 to 0.225 V | wake, schematic |
-| DETECT minus VDD/2, settled | 0.9 mV | | wake, schematic |
-| Wake-up from EN to within 5 mV | 3.48 us | at most 5 us | wake, schematic |
-| Residual, 3 sigma of 30 mismatch samples | 5.9 mV | at most 15 mV | residual, schematic |
-| Detector balance point | 0.203 V | 0.175 to 0.225 V | balance, schematic |
-| k_det | -1.37 V/V | | balance, schematic |
-| VLIM | 0.389 V | 0.38 to 0.40 V | balance, schematic |
-| Limit loop phase margin, 20 / 50 / 100 pF | 80.1 / 66.0 / 52.1 deg | at least 50 deg | limloop, schematic |
-| Bias current after a 10 us ramp, t90 | 0 us | at most 2 us | startup, schematic |
-| Active supply current | 146 uA | at most 220 uA | supply, schematic |
-| Power-down supply current | 4.4 nA | | supply, schematic |
-| Hold droop in 10 us | 3.8 mV | | hold, schematic |
-| Refresh dip | 201 mV | at most 20 mV (project row) | refresh, schematic |
+| Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Settled well (V) | 0.198 | 0.215 | 0.201 | 0.000 | 0.386 | 0.175 to 0.225 at tt; rail on the skew-reducing side | wake |
+| DETECT minus VDD/2, settled (mV) | 0.9 | 0.9 | 0.7 | -102 | 267 | | wake |
+| Wake-up to within 5 mV (us) | 2.42 | 4.10 | 1.59 | 1.00 | 1.29 | 5 | wake |
+| Highest well in wake-up (V) | 0.198 | 0.215 | 0.201 | 0.011 | 0.396 | 0.40 | wake |
+| Residual, 3 sigma of 30 samples (mV) | -3.4 to 4.8 | -3.6 to 5.1 | -3.5 to 4.5 | | | 15 (stretch 6) | residual |
+| Detector balance, nominal (V) | 0.199 | 0.216 | 0.201 | below 0 | above 0.45 | | balance |
+| Detector balance, 3 sigma of 30 samples (V) | 0.189 to 0.209 | 0.200 to 0.234 | 0.185 to 0.217 | | | see below | balance |
+| k_det (V/V) | -1.28 | -0.99 | -1.61 | -3.59 | -0.38 | | balance |
+| VLIM (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
+| Main loop phase margin, 20 to 100 pF (deg) | 82 to 93 | 86 to 94 | 75 to 90 | 89 to 91 | 58 to 82 | 50 | loop |
+| The same at a 0.05 V well (deg) | 87 to 92 | 89 to 92 | 84 to 91 | 91 to 92 | 71 to 85 | 50 | loop |
+| Limit loop phase margin, 20 to 100 pF (deg) | 64 to 91 | 72 to 99 | 58 to 82 | not measured | 49.9 to 64 | 50 | limloop |
+| Bias t90 after a 10 us ramp (us) | 0 | 0 | 0 | 0 | 0 | 2 | startup |
+| Highest well on the ramp (V) | 0.227 | 0.215 | 0.250 | 0.010 | 0.417 | 0.40 | startup |
+| Refresh dip (mV) | 3.0 | 5.9 | 0.4 | 0.0 | 0.8 | 20 | refresh |
+| Refresh to within 5 mV (us) | 1.18 | 1.77 | 0.53 | 0.14 | 0.78 | 5 | refresh |
+| Hold droop in 10 us (mV) | | | 16.3 | | | 20 at ff_hot | hold |
+| Active supply current (uA) | 160.6 | | 221.6 | | | 220 at tt | supply |
+| Power-down supply current (uA) | 0.007 | | 0.556 | | | 1 at ff_hot | supply |
 
-The main loop's phase margin at tt is 82, 78 and 72 degrees with 20, 50 and 100 pF (loop, schematic). At the other corners (`signoff run`, schematic) the well rails at 0 V at ss_cold and sf and at VLIM at fs (0.389 V) and ff_hot (0.387 V), each on the side that reduces the skew, and the wake-up is at most 1.9 us there. At ss_cold and ff_hot a rail is not what the specification wants, because the detector's balance drifts by about 8 mV of well per kelvin, so the residual fails there. The hold droops 136 mV in 10 us at ff_hot, and a refresh empties the held well. These failures and their causes are in `doc/design_notes.rst`, and every unmet row is in `signoff/pending`.
+The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.197 and 0.197 V at 0 and 85 C and 0.196 and 0.201 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
+
+Four rows are not met, and each stands in `signoff/pending` with its reason:
+
+- The well overshoots to 0.417 V at fs on the supply ramp, when it first reaches VLIM (startup_peak).
+- The limit loop has 49.9 degrees at fs with 100 pF, and at sf the clamp holds the well 35 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin).
+- The hold droops 143 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
+- The model's agreement row waits for the model.
+
+The failures met on the way and their causes are in `doc/design_notes.rst`.
 
 ## Use
 
@@ -53,8 +68,11 @@ You need ngspice, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 
 | `make wake` | Runs the tt wake-up, prints its figures and writes `doc/wake_tt.png` |
 | `make test` | Runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `make tables` | Builds the gm/ID and inverter delay tables in `build/tables` |
-| `make budget` | Prints the residual error budget and the balance prediction |
-| `make array` | Types out the 16 by 16 bench array with `benches/gen_array.py` |
+| `make budget` | Prints the residual error budget, the balance prediction and the simulated balance rows of the last `signoff run` |
+| `make array` | Types out the bench array, folded and full, with `benches/gen_array.py` |
+| `make array-check` | Compares the folded array with the full one and writes `doc/array_check.rst` (about 5 minutes) |
+| `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst` (about 15 minutes) |
+| `make results` | Writes `doc/results.rst` from the last `signoff run` |
 
 `make test` is what continuous integration runs, through `.ci/run`.
 
