@@ -5,7 +5,7 @@
 * One nbias unit feeds a degenerated PMOS diode. Its copies set the N0 and P0 currents, so the
 * error of the shared reference cancels and only the degenerated copies must match.
 xrs pref nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 Iu PTAT
-xpr pref pref sr VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpr pref pref sr VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copies match through their resistors
 xrpr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=500.8 $ 0.45 V of degeneration
 xpb1 b pref sb1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ P0 feed, four units
 xrpb1 VDD sb1 VSS sky130_fd_pr__res_high_po w=0.35 l=500.8
@@ -37,7 +37,10 @@ xrkb3 rkb2 rkb3 VSS sky130_fd_pr__res_high_po w=0.5 l=432.8
 xrkb4 rkb3 c VSS sky130_fd_pr__res_high_po w=0.5 l=432.8
 
 * P0 drop, own n-well tied to its source, and the N1 drive divider
-xp0a VSS VSS b b sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6
+* The P0 branch is four times the Px branch at the same density. A quarter of the divider
+* resistance keeps N1's gate stiff, because the well couples into it through N1's gate-to-body
+* capacitance and a 325 kOhm tap left a slow doublet in the loop.
+xp0a VSS VSS b b sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6 $ each matches P1 and Px
 xp0b VSS VSS b b sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6
 xp0c VSS VSS b b sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6
 xp0d VSS VSS b b sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6
@@ -51,8 +54,8 @@ xrrd3 rrd2 rrd3 VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
 xrrd4 rrd3 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
 
 * Output pair
-xp1 detect t VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6
-xn1 detect t2 VSS pw sky130_fd_pr__nfet_01v8 w=240 l=1 as=69.6 ad=69.6 ps=480.6 pd=480.6 $ senses the well through its body
+xp1 detect t VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 as=29 ad=29 ps=200.6 pd=200.6 $ 35 um2 for about 1 mV of sigma(Vth)
+xn1 detect t2 VSS pw sky130_fd_pr__nfet_01v8 w=240 l=1 as=69.6 ad=69.6 ps=480.6 pd=480.6 $ senses the well through its body, 240 um2
 
 * Load, Thevenin 155k at VDD/2
 xrt1 hdr rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=76.8

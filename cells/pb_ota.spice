@@ -15,7 +15,7 @@ xdiodep pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8
 xparkp pgate on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Input stage
-xtfeed1 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtfeed1 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ tail bias, 8 uA into the diode pair
 xtfeed2 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtdiode1 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xtdiode2 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -34,8 +34,8 @@ xsink out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 as=52.2 ad=52.2 ps=360
 
 * Miller compensation
 xcc drive miller sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF
-xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=36
-xrzsw miller preset out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=36 $ nulling resistor, about 8 kOhm
+xrzsw miller preset out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ shorts the nulling resistor during preset
 
 * Limit stage
 xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 uA tail
@@ -44,34 +44,36 @@ xltail3 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8
 xltail4 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail5 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail6 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlout lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6
-xlsink lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xlout lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6 $ weak inversion, 80 um2 against offset at the clamp
+xlsink lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ diode matched to the clamp side's drain voltage
 xlref clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6
-xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ dead zone
+xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ dead zone, absorbs the first 4 uA each
 xdead2 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xldiode clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xlsteer mirror clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xldiode clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ clamp current into the steering mirror
+xlsteer mirror clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ takes clamp current from the mirror node
+xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ and from the tail's bias, so the pair's push drops at its source
 
 * Preset follower
-xptail1 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* While preset is asserted the output gate is driven so that OUT follows the held well,
+* so the switch can close without drawing charge from the well.
+xptail1 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 uA follower tail while preset is asserted
 xptail2 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xptail3 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xptail4 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xptail5 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xptail6 psrc pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpsw ptail preset_b psrc VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpwell pa well ptail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xpwell pa well ptail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ compares the held well with OUT
 xpout pb out ptail VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xpad pa pa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpbd pb pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpfo pf pa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpfd pf pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpdn1 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpdn1 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units, about 100 uA down on the output gate
 xpdn2 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpdn3 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpdn4 drive pb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpup1 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpup1 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four units, about 100 uA up on the output gate
 xpup2 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xpup3 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xpup4 drive pf VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
