@@ -16,8 +16,8 @@ cen en 0 5f
 * Detector well held low, so DETECT sits above REF and the limit stage holds the well
 * The loop is opened at the limit stage's sense input. An inductor break left ss_cold
 * with no operating point, so a source drives the input instead and is moved until the
-* well equals it, which is the closed loop's operating point.
-xlimit vdd 0 en vpw low lims pb_core
+* op-amp's output equals it, which is the closed loop's operating point.
+xlimit vdd 0 en vpw low lims out pb_core
 vlow low 0 -0.8
 xarray vdda 0 vpw pb_array
 climit vpw 0 {cwell}
@@ -25,9 +25,9 @@ vlims lims 0 dc 0.39 ac 1
 
 .control
 set num_threads=1
-save v(vpw) v(lims) v(vdd) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim) v(xlimit.bias_ok)
+save v(vpw) v(out) v(lims) v(vdd) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim) v(xlimit.bias_ok)
 
-* bisect the sense input until the well sits on it
+* bisect the sense input until the output sits on it
 * The well falls as the sense input rises.
 let low = 0
 let high = 0.8
@@ -35,7 +35,7 @@ repeat 32
   let middle = (low + high) / 2
   alter vlims dc = middle
   op
-  let error = v(vpw) - middle
+  let error = v(out) - middle
   if abs(error) < 0.1m
     break
   end

@@ -19,7 +19,7 @@ vtarget target 0 {target}
 * Main loop, broken at the detector well
 * The source in series with the break inductor moves the detector well so that the
 * driven well sits at the target at every corner, including those where the loop rails.
-xmain vdd 0 en vpw pws vpw pb_core
+xmain vdd 0 en vpw pws out out pb_core
 xarray vdda 0 vpw pb_array
 cmain vpw 0 {cwell}
 vshift vpw shifted 0

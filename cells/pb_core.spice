@@ -1,5 +1,5 @@
 * pb_core well-bias generator core
-.subckt pb_core VDD VSS EN VPW PWS LIMS
+.subckt pb_core VDD VSS EN VPW PWS LIMS OUT
 
 * Sequencing and bias
 * Block enables are named apart from EN, because SPICE node names ignore case.
@@ -12,8 +12,8 @@ xref VDD VSS block_en block_en_b ref pb_ref
 xdet VDD VSS block_en block_en_b nbias PWS detect pb_det
 
 * Drive
-xota VDD VSS on on_b preset preset_b run run_b nbias pbias detect ref vlim out LIMS VPW pb_ota
-xhold VSS hold_g out VPW pb_hold
+xota VDD VSS on on_b preset preset_b run run_b nbias pbias detect ref vlim OUT LIMS VPW pb_ota
+xhold VSS hold_g OUT VPW pb_hold
 
 * Estimated wire loads
 cw_nbias nbias VSS 20f
@@ -21,6 +21,6 @@ cw_pbias pbias VSS 20f
 cw_vlim vlim VSS 10f
 cw_ref ref VSS 10f
 cw_detect detect VSS 10f
-cw_out out VSS 20f
+cw_out OUT VSS 20f
 cw_bias_ok bias_ok VSS 5f
 .ends pb_core

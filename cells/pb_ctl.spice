@@ -32,12 +32,13 @@ xop2 on_b bias_ok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xoi_n on on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xoi_p on on_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Run delay, RC of about 0.4 us
+* Run delay, RC of about 0.6 us
 * VLIM overshoots when the bias starts and needs about 0.35 us after bias_ok to come
-* within 5 mV, so the op-amp stays in preset until then. The delay node rises at once
+* within 5 mV, and DETECT needs up to 0.6 us at fs, 1.62 V and 0 C, so the op-amp stays in
+* preset until then. The delay node rises at once
 * when on falls, so run falls with it.
 xwu wait on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xwr wait wr VSS sky130_fd_pr__res_high_po w=0.35 l=540 $ 500 kOhm
+xwr wait wr VSS sky130_fd_pr__res_high_po w=0.35 l=860 $ 800 kOhm
 xws wr on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xwc wait VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 

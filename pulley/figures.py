@@ -240,9 +240,9 @@ def balance(folder):
                            _supply(plot))
 
 
-def _loop_gain(folder, name, inject):
+def _loop_gain(folder, name, inject, back="v(vpw)"):
     plot = _read(folder, name)
-    return plot.axis, -plot.trace("v(vpw)") / plot.trace(inject), _read(folder, f"{name}_op")
+    return plot.axis, -plot.trace(back) / plot.trace(inject), _read(folder, f"{name}_op")
 
 
 def loop(folder):
@@ -252,7 +252,8 @@ def loop(folder):
 
 
 def limloop(folder):
-    frequency, gain, point = _loop_gain(folder, "limloop", "v(lims)")
+    # the limit stage senses the op-amp's output, so the loop returns there
+    frequency, gain, point = _loop_gain(folder, "limloop", "v(lims)", "v(out)")
     return limloop_figures(frequency, gain, point.value("v(vpw)"), point.value("v(xlimit.vlim)"),
                            point.value("v(xlimit.bias_ok)"), point.value("v(vdd)"))
 
