@@ -77,6 +77,11 @@ Well overshoot on a supply ramp
 
 At fs on the 10 us ramp the well reaches VLIM at about 1 V/us while VDD is still rising, VLIM itself sits at 0.397 to 0.403 V, and the limit stage engages only after the well has passed it. The well peaks at 0.418 V and settles at 0.386 V. A smaller dead zone in the limit stage made the clamp engage earlier but moved the clamp level to 0.34 V at fs, so it was not kept. This is still open.
 
+Refresh dip at the high rail, low supply and cold
+-------------------------------------------------
+
+The crossings run found a 20.7 mV refresh dip at fs, 1.62 V and 0 C, where the well is held near VLIM. The preset follower brings OUT to 0.388 V against a held well of 0.383 V, but once run is asserted the limit stage acts on OUT while it still senses the held well through the open switch. The limit loop is open for those 30 to 40 ns, and OUT falls by 35 mV before the switch closes. VLIM also overshoots to 1.05 V when the bias starts and needs about 0.3 us to settle at this crossing. The case is listed in ``signoff/pending``. Sensing OUT in the limit stage instead of the well would close that loop inside the op-amp, and is the next step.
+
 Array instantiation time
 ------------------------
 

@@ -1,0 +1,28 @@
+# Crossings and results record tests
+
+from pulley import crossings, results
+
+
+def test_crossings_keep_the_own_run_and_the_rows_judged_everywhere():
+    text = "\n".join([
+        "balance fs_low_cold: vlim_v=0.389, k_det=-0.27",
+        "balance fs_low_cold temp=0: vlim_v=0.3894, k_det=-0.47",
+        "loop fs_low_cold cwell=100p target=0.05: pm_deg=71.5",
+        "row refresh_dip, missed on the schematic: 20.7 mV (at most 20) at fs_low_cold",
+        "row function_tt, missed on the schematic: 0.38 V",
+    ])
+    figures, verdicts = crossings.summarise(text, {"refresh_dip"})
+    assert figures == ["vlim_v=0.389, k_det=-0.27", "pm_deg=71.5"]
+    assert verdicts == ["row refresh_dip, missed on the schematic: 20.7 mV (at most 20) at fs_low_cold"]
+
+
+def test_rows_that_name_their_corners_are_left_out_of_the_crossings():
+    rows = crossings.corner_free_rows()
+    assert "wakeup" in rows and "refresh_dip" in rows
+    assert "function_tt" not in rows and "hold_droop" not in rows and "residual_stretch" not in rows
+
+
+def test_results_read_the_printed_figures(tmp_path):
+    (tmp_path / "run.log").write_text("residual_mv = 1.5\nnoise\n")
+    (tmp_path / "post.log").write_text("wake_us = 2.42\nrail_ok = 1\nwake: no trace\n")
+    assert results.figures_of(tmp_path) == {"residual_mv": 1.5, "wake_us": 2.42, "rail_ok": 1.0}
