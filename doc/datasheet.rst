@@ -32,7 +32,7 @@ The array's deep n-well must be tied to VDD outside the IP.
 Operation
 ---------
 
-On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current (bias_ok), the op-amp's output gate is preset for about 0.4 us by a gated follower, so that OUT meets the held well without drawing charge from it. The op-amp then runs, and the hold switch closes about 25 ns later. The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down about 45 ns later.
+On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current (bias_ok), the op-amp's output gate is preset for about 0.6 us by a gated follower, so that OUT meets the held well without drawing charge from it. The op-amp then runs, and the hold switch closes about 25 ns later. The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down about 45 ns later.
 
 Performance
 -----------
@@ -53,8 +53,8 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      - 0.175 to 0.225 V at tt
      - wake
    * - Wake-up, EN to within 5 mV, well from 0 V
-     - 2.42 us
-     - 4.10 us (ss_cold)
+     - 2.60 us
+     - 4.08 us (ss_cold)
      - 5 us
      - wake
    * - Residual, 3 sigma of 30 mismatch samples
@@ -68,8 +68,8 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      - 50 deg
      - loop
    * - Limit loop phase margin, 20 to 100 pF
-     - 64 to 91 deg
-     - 49.9 deg (fs, 100 pF)
+     - 70 to 93 deg
+     - 58.4 deg (fs, 100 pF)
      - 50 deg
      - limloop
    * - k_det
@@ -78,8 +78,8 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      -
      - balance
    * - Refresh dip
-     - 3.0 mV
-     - 5.9 mV (ss_cold)
+     - 0.13 mV
+     - 0.77 mV (fs)
      - 20 mV
      - refresh
    * - Active supply current, array excluded
@@ -88,24 +88,24 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      - 220 uA at tt
      - supply
    * - Power-down supply current
-     - 0.007 uA
-     - 0.556 uA (ff_hot)
+     - 0.005 uA
+     - 0.557 uA (ff_hot)
      - 1 uA at ff_hot
      - supply
 
 Wake-up timing
 --------------
 
-At tt the well is within 5 mV of its final value 2.42 us after the EN midpoint, and at ss_cold, the slowest corner, after 4.10 us (wake bench). Where the die's skew drives the well to a rail, the wake-up is shorter (1.00 us at sf and 1.29 us at fs). A refresh from a held well settles within 1.8 us at every corner (refresh bench).
+At tt the well is within 5 mV of its final value 2.60 us after the EN midpoint, and at ss_cold, the slowest corner, after 4.08 us (wake bench). Where the die's skew drives the well to a rail, the wake-up is shorter (1.27 us at sf and 1.47 us at fs). A refresh from a held well settles within 1.3 us at every corner (refresh bench).
 
 Longest hold between refreshes
 ------------------------------
 
-The longest hold is the time for the well to droop by 20 mV with EN low (hold_us of the hold bench). At ff_hot, with the well at 0.201 V, the well droops 16.3 mV in 10 us and reaches 20 mV after 14.5 us. At fs, 1.98 V and 85 C the well rails at VLIM (0.385 V), where the array's junctions leak most, and the well droops 20 mV after 0.14 us. Size the refresh interval from the worst die that your product must serve, not from tt.
+The longest hold is the time for the well to droop by 20 mV with EN low (hold_us of the hold bench). At ff_hot, with the well at 0.201 V, the well droops 14.7 mV in 10 us and reaches 20 mV after 16.3 us. At fs, 1.98 V and 85 C the well rails at VLIM (0.385 V), where the array's junctions leak most, and the well droops 20 mV after 0.15 us. Size the refresh interval from the worst die that your product must serve, not from tt.
 
 Known limitations
 -----------------
 
-- On a supply ramp the well overshoots VLIM to 0.417 V at fs before it settles at 0.386 V.
-- The limit loop has 49.9 degrees of margin at fs with 100 pF, and at sf the clamp level lies 35 mV below VLIM.
+- On a supply ramp the well overshoots VLIM to 0.413 V at fs before it settles at 0.386 V.
+- At sf the clamp level lies 35 mV below VLIM.
 - Layout, extraction, the Verilog-A model and the read-margin bench are not built yet.

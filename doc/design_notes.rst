@@ -13,7 +13,7 @@ The detector now uses long and wide devices throughout the drop and output paths
 Slow settling tail from N1's gate divider
 -----------------------------------------
 
-With the new detector the tt wake-up grew from 2.0 to 3.6 us and ss_cold to 5.9 us, and the loop showed more than 90 degrees of margin, the mark of a pole-zero doublet. The well couples into N1's gate through its gate-to-body capacitance, and the tap divider's 325 kOhm let that charge decay in about 0.5 us. Compensating the divider with MIM capacitors removed the doublet but slowed the detector's own start from power-down, and the tt wake-up rose to 10.5 us. The P0 branch was scaled by four instead (four feed units, four P0 devices, a quarter of the divider resistance), which keeps every ratio and leaves the balance within 1 mV. The wake-up is now 2.4 us at tt and 4.1 us at ss_cold (``signoff run``, schematic).
+With the new detector the tt wake-up grew from 2.0 to 3.6 us and ss_cold to 5.9 us, and the loop showed more than 90 degrees of margin, the mark of a pole-zero doublet. The well couples into N1's gate through its gate-to-body capacitance, and the tap divider's 325 kOhm let that charge decay in about 0.5 us. Compensating the divider with MIM capacitors removed the doublet but slowed the detector's own start from power-down, and the tt wake-up rose to 10.5 us. The P0 branch was scaled by four instead (four feed units, four P0 devices, a quarter of the divider resistance), which keeps every ratio and leaves the balance within 1 mV. The wake-up was then 2.4 us at tt and 4.1 us at ss_cold, and is 2.6 and 4.1 us with the later run delay (``signoff run``, schematic).
 
 Regular pfet_01v8 threshold near 1 V
 ------------------------------------
@@ -65,7 +65,7 @@ The limit loop bench first held the detector well at 0 V. At sf and ss_cold the 
 Refresh emptied the held well
 -----------------------------
 
-When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.4 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now 6 mV or less at every corner (5.9 mV at ss_cold, ``signoff run``, schematic).
+When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.6 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now 0.8 mV or less at every corner (``signoff run``, schematic).
 
 Limit loop bench without an operating point
 -------------------------------------------
@@ -75,12 +75,12 @@ The limit loop bench broke the loop with a 1 MH inductor. At ss_cold with the ne
 Well overshoot on a supply ramp
 -------------------------------
 
-At fs on the 10 us ramp the well reaches VLIM at about 1 V/us while VDD is still rising, VLIM itself sits at 0.397 to 0.403 V, and the limit stage engages only after the well has passed it. The well peaks at 0.418 V and settles at 0.386 V. A smaller dead zone in the limit stage made the clamp engage earlier but moved the clamp level to 0.34 V at fs, so it was not kept. This is still open.
+At fs on the 10 us ramp the well reaches VLIM at about 1 V/us while VDD is still rising, VLIM itself sits at 0.397 to 0.403 V, and the limit stage engages only after the well has passed it. The well peaked at 0.418 V and settled at 0.386 V. With the limit stage sensing OUT it peaks at 0.413 V. A smaller dead zone in the limit stage made the clamp engage earlier but moved the clamp level to 0.34 V at fs, so it was not kept. This is still open.
 
 Refresh dip at the high rail, low supply and cold
 -------------------------------------------------
 
-The crossings run found a 20.7 mV refresh dip at fs, 1.62 V and 0 C, where the well is held near VLIM. The preset follower brings OUT to 0.388 V against a held well of 0.383 V, but once run is asserted the limit stage acts on OUT while it still senses the held well through the open switch. The limit loop is open for those 30 to 40 ns, and OUT falls by 35 mV before the switch closes. VLIM also overshoots to 1.05 V when the bias starts and needs about 0.3 us to settle at this crossing. The case is listed in ``signoff/pending``. Sensing OUT in the limit stage instead of the well would close that loop inside the op-amp, and is the next step.
+The crossings run found a 20.7 mV refresh dip at fs, 1.62 V and 0 C, where the well is held near VLIM. The preset follower brings OUT to 0.388 V against a held well of 0.383 V, but once run is asserted the limit stage acts on OUT while it still senses the held well through the open switch. The limit loop is open for those 30 to 40 ns, and DETECT still lies 80 mV below REF because the detector has not settled, so OUT falls by 35 mV before the switch closes. VLIM also overshoots to 1.05 V when the bias starts and needs about 0.3 us to settle at this crossing. The limit stage now senses OUT, so its loop stays closed while the switch is open, and run waits about 0.6 us after bias_ok so that DETECT has settled. The dip at this crossing is 0.6 mV (refresh bench, schematic).
 
 Array instantiation time
 ------------------------

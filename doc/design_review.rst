@@ -181,7 +181,7 @@ The first cut was read as netlists and waveforms at tt, with a few benches run a
    * - 25
      - fs ramp: the well sat 14 mV above VLIM until the ramp ended
      - medium
-     - The limit stage steers the first stage's tail and mirror, and the op-amp runs about 0.4 us after bias_ok, once VLIM has settled. The well still overshoots to 0.418 V when it first reaches VLIM on the ramp
+     - The limit stage steers the first stage's tail and mirror, and the op-amp runs about 0.6 us after bias_ok, once VLIM has settled. The well still overshoots to 0.413 V when it first reaches VLIM on the ramp
      - startup_peak row, pending
    * - 26
      - Each bench spent 45 s instantiating the array, and CI took 36 minutes
@@ -206,7 +206,7 @@ The first cut was read as netlists and waveforms at tt, with a few benches run a
    * - 30
      - fs: the main pair and the ramp pushed 5 to 6 uA into the output gate, so OUT sat above VLIM
      - high
-     - The clamp current now removes the first stage's tail current at its source. The limit loop's clamp level still varies from 0.352 V (sf) to 0.388 V (fs)
+     - The clamp current now removes the first stage's tail current at its source. The limit stage senses OUT. Its clamp level still varies from 0.352 V (sf) to 0.388 V (fs)
      - startup_peak and limit_margin rows, pending
    * - 31
      - A bias_ok check at the end of the run would blank the hold and power-down rows

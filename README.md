@@ -30,8 +30,8 @@ Every figure below comes from the schematic (transistor level, estimated wire lo
 |---|---|---|---|---|---|---|---|
 | Settled well (V) | 0.198 | 0.215 | 0.201 | 0.000 | 0.386 | 0.175 to 0.225 at tt; rail on the skew-reducing side | wake |
 | DETECT minus VDD/2, settled (mV) | 0.9 | 0.9 | 0.7 | -102 | 267 | | wake |
-| Wake-up to within 5 mV (us) | 2.42 | 4.10 | 1.59 | 1.00 | 1.29 | 5 | wake |
-| Highest well in wake-up (V) | 0.198 | 0.215 | 0.201 | 0.011 | 0.396 | 0.40 | wake |
+| Wake-up to within 5 mV (us) | 2.60 | 4.08 | 1.79 | 1.27 | 1.47 | 5 | wake |
+| Highest well in wake-up (V) | 0.198 | 0.215 | 0.201 | 0.010 | 0.395 | 0.40 | wake |
 | Residual, 3 sigma of 30 samples (mV) | -3.4 to 4.8 | -3.6 to 5.1 | -3.5 to 4.5 | | | 15 (stretch 6) | residual |
 | Detector balance, nominal (V) | 0.199 | 0.216 | 0.201 | below 0 | above 0.45 | | balance |
 | Detector balance, 3 sigma of 30 samples (V) | 0.189 to 0.209 | 0.200 to 0.234 | 0.185 to 0.217 | | | see below | balance |
@@ -39,22 +39,22 @@ Every figure below comes from the schematic (transistor level, estimated wire lo
 | VLIM (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
 | Main loop phase margin, 20 to 100 pF (deg) | 82 to 93 | 86 to 94 | 75 to 90 | 89 to 91 | 58 to 82 | 50 | loop |
 | The same at a 0.05 V well (deg) | 87 to 92 | 89 to 92 | 84 to 91 | 91 to 92 | 71 to 85 | 50 | loop |
-| Limit loop phase margin, 20 to 100 pF (deg) | 64 to 91 | 72 to 99 | 58 to 82 | not measured | 49.9 to 64 | 50 | limloop |
+| Limit loop phase margin, 20 to 100 pF (deg) | 70 to 93 | 77 to 101 | 66 to 84 | not measured | 58 to 67 | 50 | limloop |
 | Bias t90 after a 10 us ramp (us) | 0 | 0 | 0 | 0 | 0 | 2 | startup |
-| Highest well on the ramp (V) | 0.227 | 0.215 | 0.250 | 0.010 | 0.417 | 0.40 | startup |
-| Refresh dip (mV) | 3.0 | 5.9 | 0.4 | 0.0 | 0.8 | 20 | refresh |
-| Refresh to within 5 mV (us) | 1.18 | 1.77 | 0.53 | 0.14 | 0.78 | 5 | refresh |
-| Hold droop in 10 us (mV) | | | 16.3 | | | 20 at ff_hot | hold |
+| Highest well on the ramp (V) | 0.242 | 0.215 | 0.250 | 0.021 | 0.413 | 0.40 | startup |
+| Refresh dip (mV) | 0.13 | 0.13 | 0.38 | 0.01 | 0.77 | 20 | refresh |
+| Refresh to within 5 mV (us) | 1.04 | 1.28 | 0.91 | 1.15 | 0.85 | 5 | refresh |
+| Hold droop in 10 us (mV) | | | 14.7 | | | 20 at ff_hot | hold |
 | Active supply current (uA) | 160.6 | | 221.6 | | | 220 at tt | supply |
-| Power-down supply current (uA) | 0.007 | | 0.556 | | | 1 at ff_hot | supply |
+| Power-down supply current (uA) | 0.005 | | 0.557 | | | 1 at ff_hot | supply |
 
 The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.197 and 0.197 V at 0 and 85 C and 0.196 and 0.201 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
 
 Four rows are not met, and each stands in `signoff/pending` with its reason:
 
-- The well overshoots to 0.417 V at fs on the supply ramp, when it first reaches VLIM (startup_peak).
-- The limit loop has 49.9 degrees at fs with 100 pF, and at sf the clamp holds the well 35 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin).
-- The hold droops 143 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
+- The well overshoots to 0.413 V at fs on the supply ramp, when it first reaches VLIM (startup_peak).
+- At sf the clamp holds the well 35 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin). At every other corner the limit loop has 58 degrees or more.
+- The hold droops 142 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
 - The model's agreement row waits for the model.
 
 The failures met on the way and their causes are in `doc/design_notes.rst`.
