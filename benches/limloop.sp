@@ -28,7 +28,7 @@ set num_threads=1
 save v(vpw) v(out) v(lims) v(vdd) v(xlimit.detect) v(xlimit.ref) v(xlimit.vlim) v(xlimit.bias_ok)
 
 * bisect the sense input until the output sits on it
-* The well falls as the sense input rises.
+* The output falls as the sense input rises.
 let low = 0
 let high = 0.8
 repeat 32
