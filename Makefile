@@ -1,6 +1,6 @@
 # pulley-bias build and test
 
-PINS := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 spicelib==1.6.4 pytest==9.2.0
+PINS := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 spicelib==1.6.4 pytest==9.2.0 gdstk==1.0.3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv tables budget array array-check crossings results test pytest signoff wake clean
+.PHONY: all venv gds layout-plots tables budget array array-check crossings results test pytest signoff wake clean
 
 all: tables budget
 
@@ -19,6 +19,14 @@ $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --quiet $(PINS)
 	touch $@
+
+# Draw pb_ota, pb_det and pb_hold
+gds: venv
+	$(PY) layout/draw.py build/gds
+
+# Plot each drawn cell into doc/
+layout-plots: gds
+	$(PY) -m pulley.layoutplot build/gds doc
 
 # Build gm/ID and delay tables from ngspice sweeps
 tables: venv
@@ -50,7 +58,7 @@ test: pytest signoff
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

@@ -13,7 +13,7 @@ xdet VDD VSS block_en block_en_b nbias PWS detect pb_det
 
 * Drive
 xota VDD VSS on on_b preset preset_b run run_b nbias pbias detect ref vlim OUT LIMS VPW pb_ota
-xhold VSS hold_g OUT VPW pb_hold
+xhold VDD VSS hold_g OUT VPW pb_hold
 
 * Estimated wire loads
 cw_nbias nbias VSS 20f

@@ -21,16 +21,53 @@ xtdiode1 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=
 xtdiode2 tgate tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xtail1 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 uA tail
 xtail2 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdegp src1 tail VSS sky130_fd_pr__res_high_po w=1.41 l=111.5 $ 26 kOhm, Gm near 28 uS for a 0.43 MHz crossover
-xdegn src2 tail VSS sky130_fd_pr__res_high_po w=1.41 l=111.5
-xinp drive inp src1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ lvt for headroom at 0.81 V common mode, 80 um2 for offset
-xinn mirror inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* Degeneration, two segments each, drawn A B B A
+xdegp1 src1 dega VSS sky130_fd_pr__res_high_po w=1.41 l=55.135 $ 26 kOhm in all, Gm near 28 uS for a 0.43 MHz crossover
+xdegp2 dega tail VSS sky130_fd_pr__res_high_po w=1.41 l=55.135 $ each half 1.2 um short of 55.75 for its extra head
+xdegn1 src2 degb VSS sky130_fd_pr__res_high_po w=1.41 l=55.135
+xdegn2 degb tail VSS sky130_fd_pr__res_high_po w=1.41 l=55.135
+* Input pair, two fingers each, drawn A B B A between dummies
+xinp1 drive inp src1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ lvt for headroom at 0.81 V common mode, 80 um2 for offset
+xinp2 drive inp src1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinn1 mirror inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinn2 mirror inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt keeps the input pair out of triode
 xload drive mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * Output stage
-xdrv out drive VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=0.5 as=139.2 ad=139.2 ps=960.6 pd=960.6 $ gm/ID 17 for gm6 near 1.5 mS
-xsink out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 as=52.2 ad=52.2 ps=360.6 pd=360.6 $ 90 uA sink
+xdrv1 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 24 fingers, gm/ID 17 for gm6 near 1.5 mS
+xdrv2 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv3 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv4 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv5 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv6 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv7 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv8 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv9 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv10 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv11 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv12 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv13 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv14 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv15 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv16 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv17 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv18 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv19 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv20 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv21 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv22 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv23 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdrv24 out drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink1 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 9 fingers, 90 uA sink
+xsink2 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink3 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink4 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink5 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink6 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink7 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink8 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsink9 out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * Miller compensation
 xcc drive miller sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF
@@ -44,9 +81,17 @@ xltail3 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8
 xltail4 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail5 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltail6 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlout lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6 $ weak inversion, 80 um2 against offset at the clamp
-xlsink lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ diode matched to the clamp side's drain voltage
-xlref clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 as=23.2 ad=23.2 ps=160.6 pd=160.6
+xlout1 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, 80 um2 against offset at the clamp
+xlout2 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlout3 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlout4 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlsink1 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ diode matched to the clamp side's drain voltage
+xlsink2 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xlsink3 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xlref1 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref2 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref3 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref4 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ dead zone, absorbs the first 4 uA each
 xdead2 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xldiode clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ clamp current into the steering mirror
@@ -86,25 +131,4 @@ xpkt ptail preset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xparkd drive on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xparko out on_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* Estimated wire load
-cw_nfeed nfeed VSS 2f
-cw_ngate ngate VSS 10f
-cw_pfeed pfeed VSS 2f
-cw_pgate pgate VSS 8f
-cw_tail tail VSS 5f
-cw_src1 src1 VSS 3f
-cw_src2 src2 VSS 3f
-cw_mirror mirror VSS 5f
-cw_drive drive VSS 10f
-cw_miller miller VSS 5f
-cw_out out VSS 20f
-cw_ltail ltail VSS 5f
-cw_lsink lsink VSS 3f
-cw_clamp clamp VSS 3f
-cw_tgate tgate VSS 5f
-cw_psrc psrc VSS 5f
-cw_ptail ptail VSS 3f
-cw_pa pa VSS 3f
-cw_pb pb VSS 3f
-cw_pf pf VSS 3f
 .ends pb_ota

@@ -101,3 +101,23 @@ Balance bench convergence
 -------------------------
 
 In signoff's runs every point of the balance sweep needed gmin stepping, and a mismatch sample took 20 to 70 s, although the same deck ran in 2 to 5 s from a shell. Parking the op-amp, whose output flipped at the balance point, did not remove the stepping, so the cause lies elsewhere and is not known. The op-amp is still parked in the balance bench, because it only loads DETECT there.
+
+Wide devices and long resistors split for layout
+------------------------------------------------
+
+The schematic held single devices up to 480 um wide and resistors up to 500 um long. The kit's widest model bin ends at W = 100 um, and a drawn resistor is a row of straight segments, so the drawn cells now list the fingers and segments they contain: the output device as 24 fingers of 20 um, the sink as 9 of 20 um, the input pair as two fingers each in A B B A order, N1 as 12 fingers of 20 um, N0 as 5 of 25 um, and each 100 um PMOS of the detector as 4 fingers of 25 um. Each split resistor segment is shortened so that the string keeps its resistance with the extra head of every segment (0.98 um at W = 0.35 um, 1.07 um at 0.5 um and 1.23 um at 1.41 um). The nominal balance at tt moved from 0.199 to 0.205 V with the split devices (balance bench, schematic), which leaves every balance window met.
+
+Detector start slowed by its wells and wires
+--------------------------------------------
+
+With the first drawn detector the refresh dip at ss_cold rose from 0.13 mV (schematic) to 26.6 mV, and to 16.4 mV at fs (refresh bench, extracted pb_det). The extracted netlist loaded the detector's internal nodes with 60 to 170 fF each, against the 5 to 10 fF of the schematic's wire estimates: the n-well of Px and the pocket of N0 on node a, and long met3 tracks and met4 spines that ran from every pin to a bus at the cell's right edge. The a and c nodes start at VDD in power-down and are discharged only by the N0 feed current, so DETECT had not settled when the op-amp started to run, 0.6 us after bias_ok, and the loop pulled the held well down. The spines now run beside the pins they serve, and the rows are ordered so that N0, Px, P1, P0 and N1 sit next to the dividers. Node a now carries 91 fF and c 35 fF, and the dip at ss_cold is 0.28 mV (refresh bench, extracted).
+
+Charge injection of the hold switch
+-----------------------------------
+
+The 30 um hold switch dropped the held well by 1.7 to 2.6 mV when it opened (hold_switch bench, schematic), against the 1 mV that the plan allows. The fast gate edge from pb_ctl (about 0.3 ns) sends about 75 % of the channel charge into the 52 pF well rather than half of it, so a half-size dummy still left 1.0 mV at ff_hot. A 22 um dummy on the held side, whose gate is a local inverter of hold_g so that it turns on just after the switch turns off, leaves -0.25 to -0.09 mV (hold_switch bench, extracted pb_hold). The default reltol of 1e-3 read the 2.16 mV step as 1.85 mV, so the hold_switch bench sets reltol to 1e-5, where the figure no longer moves.
+
+Well step at power-down
+-----------------------
+
+When EN falls, pb_det's clamp pulls N1's gate (t2) from about 0.36 V to VSS 30 to 100 ns after the switch opens, and the step couples into the held well through N1's gate-to-body capacitance. It moves the well by 2.5 to 3.4 mV at ff_hot and is part of the hold droop of the whole generator (schematic). It is not mended, because the hold droop stays within its limit.

@@ -112,6 +112,15 @@ def device_size(cell, instance, folder=CELLS):
     return devices[instance.lower()]
 
 
+def fingers(cell, prefix, folder=CELLS):
+    # a device drawn as parallel fingers prefix1, prefix2 or prefixa, prefixb: summed width, common length
+    pattern = re.compile(re.escape(prefix.lower()) + r"([0-9]+|[a-z])?$")
+    units = [size for name, size in cell_devices(cell, folder).items() if pattern.match(name)]
+    if not units or len({length for _, length in units}) != 1:
+        raise BudgetError(f"{cell} has no device or equal-length fingers named {prefix}*")
+    return sum(width for width, _ in units), units[0][1]
+
+
 def series_leg(cell, prefix, folder=CELLS):
     # a leg of repeated units in series: common width, summed length
     units = [size for name, size in sorted(cell_devices(cell, folder).items()) if name.startswith(prefix.lower())]
@@ -122,11 +131,11 @@ def series_leg(cell, prefix, folder=CELLS):
 
 def design_from_cells(design=None, folder=CELLS):
     design = dict(DESIGN if design is None else design)
-    design["pair_w"], design["pair_l"] = device_size("pb_ota", "xinp", folder)
-    design["mirror_w"], design["mirror_l"] = device_size("pb_ota", "xmirror", folder)
+    design["pair_w"], design["pair_l"] = fingers("pb_ota", "xinp", folder)
+    design["mirror_w"], design["mirror_l"] = fingers("pb_ota", "xmirror", folder)
     design["divider_w"], design["divider_l"] = series_leg("pb_ref", "xru", folder)
-    design["detector_nfet_w"], design["detector_nfet_l"] = device_size("pb_det", "xn1", folder)
-    design["detector_pfet_w"], design["detector_pfet_l"] = device_size("pb_det", "xp1", folder)
+    design["detector_nfet_w"], design["detector_nfet_l"] = fingers("pb_det", "xn1", folder)
+    design["detector_pfet_w"], design["detector_pfet_l"] = fingers("pb_det", "xp1", folder)
     return design
 
 

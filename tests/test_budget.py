@@ -110,6 +110,22 @@ def test_sizes_are_read_from_the_cell_netlists(tmp_path):
         budget.design_from_cells(folder=tmp_path)
 
 
+def test_fingers_add_their_widths_and_keep_their_length(tmp_path):
+    (tmp_path / "pb_det.spice").write_text(
+        "* pb_det\nxn1a d t2 VSS pw sky130_fd_pr__nfet_01v8 w=20 l=1\n"
+        "xn1b d t2 VSS pw sky130_fd_pr__nfet_01v8 w=20 l=1\n"
+        "xn1c d t2 VSS pw sky130_fd_pr__nfet_01v8 w=20 l=1\n"
+        "xn10 d t2 VSS pw sky130_fd_pr__nfet_01v8 w=5 l=1\n"
+        "xn1ab d t2 VSS pw sky130_fd_pr__nfet_01v8 w=7 l=1\n"
+        "xp11 d t VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.35\n"
+        "xp12 d t VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5\n")
+    assert budget.fingers("pb_det", "xn1", tmp_path) == (65.0, 1.0)
+    with pytest.raises(budget.BudgetError):
+        budget.fingers("pb_det", "xp1", tmp_path)
+    with pytest.raises(budget.BudgetError):
+        budget.fingers("pb_det", "xq", tmp_path)
+
+
 def test_simulated_rows_are_read_and_a_missing_run_fails(tmp_path):
     spec = tmp_path / "spec"
     spec.mkdir()

@@ -1,5 +1,7 @@
 # Crossings and results record tests
 
+import pytest
+
 from pulley import crossings, results
 
 
@@ -26,3 +28,19 @@ def test_results_read_the_printed_figures(tmp_path):
     (tmp_path / "run.log").write_text("residual_mv = 1.5\nnoise\n")
     (tmp_path / "post.log").write_text("wake_us = 2.42\nrail_ok = 1\nwake: no trace\n")
     assert results.figures_of(tmp_path) == {"residual_mv": 1.5, "wake_us": 2.42, "rail_ok": 1.0}
+
+
+def test_results_name_the_extracted_and_schematic_cells(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for name in ("pb_det.spice", "pb_ota.spice", "pb_ctl.schematic.spice"):
+        (folder / name).write_text("* netlist\n")
+    assert results.netlists(tmp_path) == (["pb_det", "pb_ota"], ["pb_ctl"])
+    text = results.sources(tmp_path)
+    assert "extracted layouts of pb_det, pb_ota" in text
+    assert "schematics of pb_ctl" in text
+    (folder / "pb_det.spice").unlink()
+    (folder / "pb_ota.spice").unlink()
+    assert results.sources(tmp_path) == "Every figure is from the schematic."
+    with pytest.raises(SystemExit):
+        results.netlists(tmp_path / "none")
