@@ -213,3 +213,48 @@ The first cut was read as netlists and waveforms at tt, with a few benches run a
      - medium
      - bias_ok is sampled 10 ns before EN's last falling edge; pd_ua needs it low in its window
      - hold_droop and powerdown_current rows
+
+Review of the layout
+--------------------
+
+The drawn cells pb_ota, pb_det and pb_hold were reviewed against the schematic rows once their extracted netlists ran in the whole circuit. Each case below names the figure that moved and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Devices up to 480 um wide lay outside the kit's widest model bin (7 to 100 um), and a 500 um resistor cannot be drawn straight
+     - medium
+     - The schematics list the drawn fingers and resistor segments, each segment shortened for its extra head. The tt balance moved from 0.199 to 0.205 V
+     - LVS of each cell; balance rows
+   * - L2
+     - The first drawn detector loaded its internal nodes with 60 to 170 fF, and the refresh dip at ss_cold rose to 26.6 mV
+     - high
+     - Spines beside their pins and the detector's rows reordered. The dip is 0.28 mV at ss_cold
+     - refresh_dip row, extracted
+   * - L3
+     - The 30 um hold switch injected 1.7 to 2.6 mV into the held well when it opened
+     - high
+     - A 22 um dummy on the held side, driven by a local inverter of hold_g
+     - inject row of ``signoff/pb_hold.toml``
+   * - L4
+     - The input pair and the limit pair must match across the cell
+     - medium
+     - The input pair is drawn A B B A with dummies, the limit pair as two-finger groups A A B B B B A A in one well with end dummies, and the degeneration segments A B B A. The mirror sits between dummies but is not common-centroid, because each side is one 8 by 8 um device
+     - residual row of ``signoff/pb_ota.toml``
+   * - L5
+     - N1 and N0 need wells apart from the substrate
+     - high
+     - N1 sits in one deep n-well pocket with its p-well tapped to PW, and N0 in a pocket of its own tapped to node a. Both rings are tied to VDD
+     - LVS and DRC of pb_det
+   * - L6
+     - The clamp that pulls N1's gate to VSS at power-down couples 2.5 to 3.4 mV into the held well at ff_hot
+     - low
+     - Not mended. The hold droop stays within its limit (15.9 mV at ff_hot, extracted)
+     - hold_droop row

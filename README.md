@@ -24,40 +24,66 @@ Every block is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, estimated wire loads) in `signoff run signoff/pulley_bias.toml`, with the folded bench array and 50 pF on the well. No figure comes from an extracted layout or from the model yet, because neither is built. `doc/results.rst` lists every figure of every bench at every corner from the same run, and `doc/crossings.rst` holds the crossings run.
+pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their own (DRC in Magic and the kit's KLayout deck, LVS, and their own row on the extracted netlist). pb_bias, pb_vlim, pb_ref and pb_ctl are still schematic. Every figure in the first table comes from `signoff run signoff/pulley_bias.toml`, with the three drawn cells simulated as extracted netlists (capacitance only) and the other four as schematics, with the folded bench array and 50 pF on the well. No figure comes from the model yet. `doc/results.rst` lists every figure of every bench at every corner from the same run, and `doc/crossings.rst` holds the crossings run, which was made on the schematic before the layout.
 
 | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Settled well (V) | 0.198 | 0.215 | 0.201 | 0.000 | 0.386 | 0.175 to 0.225 at tt; rail on the skew-reducing side | wake |
-| DETECT minus VDD/2, settled (mV) | 0.9 | 0.9 | 0.7 | -102 | 267 | | wake |
-| Wake-up to within 5 mV (us) | 2.60 | 4.08 | 1.79 | 1.27 | 1.47 | 5 | wake |
-| Highest well in wake-up (V) | 0.198 | 0.215 | 0.201 | 0.010 | 0.395 | 0.40 | wake |
-| Residual, 3 sigma of 30 samples (mV) | -3.4 to 4.8 | -3.6 to 5.1 | -3.5 to 4.5 | | | 15 (stretch 6) | residual |
-| Detector balance, nominal (V) | 0.199 | 0.216 | 0.201 | below 0 | above 0.45 | | balance |
-| Detector balance, 3 sigma of 30 samples (V) | 0.189 to 0.209 | 0.200 to 0.234 | 0.185 to 0.217 | | | see below | balance |
-| k_det (V/V) | -1.28 | -0.99 | -1.61 | -3.59 | -0.38 | | balance |
+| Settled well (V) | 0.205 | 0.222 | 0.207 | 0.000 | 0.387 | 0.175 to 0.225 at tt; rail on the skew-reducing side | wake |
+| DETECT minus VDD/2, settled (mV) | 0.9 | 0.9 | 0.6 | -99 | 290 | | wake |
+| Wake-up to within 5 mV (us) | 2.65 | 4.23 | 1.79 | 1.28 | 1.50 | 5 | wake |
+| Highest well in wake-up (V) | 0.205 | 0.222 | 0.207 | 0.009 | 0.3997 | 0.40 | wake |
+| Residual, 3 sigma of 30 samples (mV) | -3.8 to 6.6 | -4.0 to 7.1 | -3.8 to 6.0 | | | 15 (stretch 6) | residual |
+| Detector balance, nominal (V) | 0.205 | 0.223 | 0.207 | below 0 | above 0.45 | | balance |
+| Detector balance, 3 sigma of 30 samples (V) | 0.192 to 0.217 | 0.201 to 0.247 | 0.187 to 0.223 | | | see below | balance |
+| k_det (V/V) | -1.31 | -1.02 | -1.63 | -3.56 | -0.37 | | balance |
 | VLIM (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
-| Main loop phase margin, 20 to 100 pF (deg) | 82 to 93 | 86 to 94 | 75 to 90 | 89 to 91 | 58 to 82 | 50 | loop |
-| The same at a 0.05 V well (deg) | 87 to 92 | 89 to 92 | 84 to 91 | 91 to 92 | 71 to 85 | 50 | loop |
-| Limit loop phase margin, 20 to 100 pF (deg) | 70 to 93 | 77 to 101 | 66 to 84 | not measured | 58 to 67 | 50 | limloop |
+| Main loop phase margin, 20 to 100 pF (deg) | 81 to 92 | 86 to 93 | 74 to 88 | 89 to 92 | 59 to 83 | 50 | loop |
+| The same at a 0.05 V well (deg) | 86 to 91 | 88 to 92 | 83 to 89 | 91 to 92 | 69 to 82 | 50 | loop |
+| Limit loop phase margin, 20 to 100 pF (deg) | 69 to 92 | 76 to 100 | 64 to 82 | not measured | 56 to 65 | 50 | limloop |
 | Bias t90 after a 10 us ramp (us) | 0 | 0 | 0 | 0 | 0 | 2 | startup |
-| Highest well on the ramp (V) | 0.242 | 0.215 | 0.250 | 0.021 | 0.413 | 0.40 | startup |
-| Refresh dip (mV) | 0.13 | 0.13 | 0.38 | 0.01 | 0.77 | 20 | refresh |
-| Refresh to within 5 mV (us) | 1.04 | 1.28 | 0.91 | 1.15 | 0.85 | 5 | refresh |
-| Hold droop in 10 us (mV) | | | 14.7 | | | 20 at ff_hot | hold |
-| Active supply current (uA) | 160.6 | | 221.6 | | | 220 at tt | supply |
-| Power-down supply current (uA) | 0.005 | | 0.557 | | | 1 at ff_hot | supply |
+| Highest well on the ramp (V) | 0.244 | 0.222 | 0.260 | 0.019 | 0.420 | 0.40 | startup |
+| Refresh dip (mV) | 0.12 | 0.28 | 0.34 | 0.05 | 0.69 | 20 | refresh |
+| Refresh to within 5 mV (us) | 0 | 0 | 0.77 | 1.22 | 0.87 | 5 | refresh |
+| Hold droop in 10 us (mV) | | | 15.9 | | | 20 at ff_hot | hold |
+| Active supply current (uA) | 160.2 | | 221.8 | | | 220 at tt | supply |
+| Power-down supply current (uA) | 0.005 | | 0.558 | | | 1 at ff_hot | supply |
 
-The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.197 and 0.197 V at 0 and 85 C and 0.196 and 0.201 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
+A refresh time of 0 means that the well never left the 5 mV band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.203 and 0.204 V at 0 and 85 C and 0.203 and 0.208 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
 
-Four rows are not met, and each stands in `signoff/pending` with its reason:
+The rows that the layout sets are compared below. The schematic column comes from `signoff sim signoff/pulley_bias.toml BENCH --corner CORNER --schematic` on the same cells, whose schematics list the same fingers and resistor segments as the layout but carry no wire load.
 
-- The well overshoots to 0.413 V at fs on the supply ramp, when it first reaches VLIM (startup_peak).
-- At sf the clamp holds the well 35 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin). At every other corner the limit loop has 58 degrees or more.
-- The hold droops 142 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
+| Row | Corner | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| residual, 3 sigma of 30 samples (mV) | tt | -4.7 to 6.0 | -3.8 to 6.6 | 15 |
+| | ss_cold | -5.0 to 6.4 | -4.0 to 7.1 | 15 |
+| | ff_hot | -4.6 to 5.5 | -3.8 to 6.0 | 15 |
+| wakeup (us) | tt | 2.56 | 2.65 | 5 |
+| | ss_cold | 4.01 | 4.23 | 5 |
+| | ff_hot | 1.78 | 1.79 | 5 |
+| | sf | 1.27 | 1.28 | 5 |
+| | fs | 1.46 | 1.50 | 5 |
+| hold_droop (mV) | ff_hot | 14.4 | 15.9 | 20 |
+
+signoff's own table marks every row "on the schematic" while any cell of the configuration is undrawn. Its note names the four cells that are simulated from their schematics, and the run folder holds the extracted netlists of the other three.
+
+Each drawn cell also has a configuration of its own, which ends SIGNOFF PASS:
+
+| Configuration | Row | Figure (extracted) | Limit |
+|---|---|---|---|
+| `signoff/pb_ota.toml` | residual, the op-amp's offset alone, 3 sigma of 30 samples | -3.5 to 5.9 mV at tt | 15 mV |
+| | residual_extremes, the same at ss_cold and ff_hot | -3.6 to 6.4 mV (ss_cold), -3.6 to 5.1 mV (ff_hot) | 15 mV |
+| `signoff/pb_det.toml` | function_tt, the detector's balance alone at tt | 0.205 V | 0.175 to 0.225 V |
+| `signoff/pb_hold.toml` | hold_droop, the switch alone at ff_hot | 0.29 mV | 20 mV |
+| | inject, the step when the switch opens | -0.25 to -0.09 mV | 1 mV |
+
+Four rows of `signoff/pulley_bias.toml` are not met, and each stands in `signoff/pending` with its reason:
+
+- The well overshoots to 0.420 V at fs on the supply ramp, when it first reaches VLIM (startup_peak).
+- At sf the clamp holds the well 35 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin). At every other corner the limit loop has 56 degrees or more.
+- The hold droops 146 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
 - The model's agreement row waits for the model.
 
-The failures met on the way and their causes are in `doc/design_notes.rst`.
+The residual's 6 mV stretch row is missed at tt and ss_cold (6.6 and 7.1 mV). The failures met on the way and their causes are in `doc/design_notes.rst`.
 
 ## Use
 
@@ -65,8 +91,10 @@ You need ngspice, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 
 
 | Command | What it does |
 |---|---|
+| `make gds` | Draws pb_ota, pb_det and pb_hold into `build/gds` with `layout/draw.py` |
+| `make layout-plots` | Writes `doc/layout_pb_ota.png`, `doc/layout_pb_det.png` and `doc/layout_pb_hold.png` from the GDS |
 | `make wake` | Runs the tt wake-up, prints its figures and writes `doc/wake_tt.png` |
-| `make test` | Runs pytest, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Runs pytest, draws the three cells, then runs `signoff run` on each configuration in `signoff/` |
 | `make tables` | Builds the gm/ID and inverter delay tables in `build/tables` |
 | `make budget` | Prints the residual error budget, the balance prediction and the simulated balance rows of the last `signoff run` |
 | `make array` | Types out the bench array, folded and full, with `benches/gen_array.py` |
@@ -81,8 +109,9 @@ You need ngspice, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a block, then `pb_core` and `pulley_bias` |
+| `layout/` | `draw.py`, the gdstk script that draws pb_ota, pb_det and pb_hold |
 | `benches/` | ngspice decks, the bench bit cell and the generated array |
 | `pulley/` | Raw-file reading, measurements, tables, budget and plots |
-| `signoff/` | The configuration, the copied limits and the pending list |
+| `signoff/` | The configurations, the copied limits and the pending list |
 | `tests/` | pytest cases, `cases/` (own inputs), `fixtures/`, `faults/` (planted bugs) |
 | `doc/` | Datasheet, design review, design notes and plots |
