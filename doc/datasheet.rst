@@ -37,7 +37,7 @@ On a rising EN the bias starts first, together with the reference, VLIM and the 
 Performance
 -----------
 
-All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_bias.toml`` (transistors with estimated wire loads) with the bench load: the folded 16 by 16 array of the bench's 6T cell on the well and 50 pF. No figure comes from an extracted layout or from the model yet. ``doc/results.rst`` gives every figure at every corner.
+All figures are ngspice runs from ``signoff run signoff/pulley_bias.toml`` with the bench load: the folded 16 by 16 array of the bench's 6T cell on the well and 50 pF. pb_ota, pb_det and pb_hold are simulated as netlists extracted from their layouts (capacitance only), and pb_bias, pb_vlim, pb_ref and pb_ctl as schematics with estimated wire loads. No figure comes from the model yet. ``doc/results.rst`` gives every figure at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -48,64 +48,64 @@ All figures are schematic-level ngspice runs from ``signoff run signoff/pulley_b
      - Limit
      - Bench
    * - Settled well
-     - 0.198 V
-     - 0.215 V (ss_cold)
+     - 0.205 V
+     - 0.222 V (ss_cold)
      - 0.175 to 0.225 V at tt
      - wake
    * - Wake-up, EN to within 5 mV, well from 0 V
-     - 2.60 us
-     - 4.08 us (ss_cold)
+     - 2.65 us
+     - 4.23 us (ss_cold)
      - 5 us
      - wake
    * - Residual, 3 sigma of 30 mismatch samples
-     - -3.4 to 4.8 mV
-     - -3.6 to 5.1 mV (ss_cold)
+     - -3.8 to 6.6 mV
+     - -4.0 to 7.1 mV (ss_cold)
      - 15 mV
      - residual
    * - Main loop phase margin, 20 to 100 pF
-     - 82 to 93 deg
-     - 58 deg (fs, 100 pF)
+     - 81 to 92 deg
+     - 59 deg (fs, 100 pF)
      - 50 deg
      - loop
    * - Limit loop phase margin, 20 to 100 pF
-     - 70 to 93 deg
-     - 58.4 deg (fs, 100 pF)
+     - 69 to 92 deg
+     - 56.2 deg (fs, 100 pF)
      - 50 deg
      - limloop
    * - k_det
-     - -1.28 V/V
-     - -0.99 to -1.61 V/V (ss_cold, ff_hot)
+     - -1.31 V/V
+     - -1.02 to -1.63 V/V (ss_cold, ff_hot)
      -
      - balance
    * - Refresh dip
-     - 0.13 mV
-     - 0.77 mV (fs)
+     - 0.12 mV
+     - 0.69 mV (fs)
      - 20 mV
      - refresh
    * - Active supply current, array excluded
-     - 160.6 uA
-     - 221.6 uA (ff_hot)
+     - 160.2 uA
+     - 221.8 uA (ff_hot)
      - 220 uA at tt
      - supply
    * - Power-down supply current
      - 0.005 uA
-     - 0.557 uA (ff_hot)
+     - 0.558 uA (ff_hot)
      - 1 uA at ff_hot
      - supply
 
 Wake-up timing
 --------------
 
-At tt the well is within 5 mV of its final value 2.60 us after the EN midpoint, and at ss_cold, the slowest corner, after 4.08 us (wake bench). Where the die's skew drives the well to a rail, the wake-up is shorter (1.27 us at sf and 1.47 us at fs). A refresh from a held well settles within 1.3 us at every corner (refresh bench).
+At tt the well is within 5 mV of its final value 2.65 us after the EN midpoint, and at ss_cold, the slowest corner, after 4.23 us (wake bench). Where the die's skew drives the well to a rail, the wake-up is shorter (1.28 us at sf and 1.50 us at fs). A refresh from a held well settles within 1.3 us at every corner (refresh bench).
 
 Longest hold between refreshes
 ------------------------------
 
-The longest hold is the time for the well to droop by 20 mV with EN low (hold_us of the hold bench). At ff_hot, with the well at 0.201 V, the well droops 14.7 mV in 10 us and reaches 20 mV after 16.3 us. At fs, 1.98 V and 85 C the well rails at VLIM (0.385 V), where the array's junctions leak most, and the well droops 20 mV after 0.15 us. Size the refresh interval from the worst die that your product must serve, not from tt.
+The longest hold is the time for the well to droop by 20 mV with EN low (hold_us of the hold bench). At ff_hot, with the well at 0.207 V, the well droops 15.9 mV in 10 us and reaches 20 mV after 13.8 us. At fs, 1.98 V and 85 C the well rails at VLIM (0.385 V), where the array's junctions leak most, and the well droops 20 mV after 0.15 us. Size the refresh interval from the worst die that your product must serve, not from tt.
 
 Known limitations
 -----------------
 
-- On a supply ramp the well overshoots VLIM to 0.413 V at fs before it settles at 0.386 V.
+- On a supply ramp the well overshoots VLIM to 0.420 V at fs before it settles at 0.386 V.
 - At sf the clamp level lies 35 mV below VLIM.
-- Layout, extraction, the Verilog-A model and the read-margin bench are not built yet.
+- pb_bias, pb_vlim, pb_ref and pb_ctl are not drawn yet. The Verilog-A model and the read-margin bench are not built yet.
