@@ -44,3 +44,15 @@ def test_results_name_the_extracted_and_schematic_cells(tmp_path):
     assert results.sources(tmp_path) == "Every figure is from the schematic."
     with pytest.raises(SystemExit):
         results.netlists(tmp_path / "none")
+
+
+def test_crossings_name_the_cells_over_every_run(tmp_path):
+    for run, names in (("wake_tt", ("pb_ota.spice", "pb_hold.spice", "pb_ctl.schematic.spice")),
+                       ("balance_tt", ("pb_det.spice", "pb_ref.schematic.spice"))):
+        folder = tmp_path / run / "netlists"
+        folder.mkdir(parents=True)
+        for name in names:
+            (folder / name).write_text("* netlist\n")
+    text = crossings.netlist_sources(tmp_path)
+    assert "extracted layouts of pb_det, pb_hold, pb_ota," in text
+    assert "schematics of pb_ctl, pb_ref." in text

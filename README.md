@@ -24,7 +24,7 @@ Every block is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their own (DRC in Magic and the kit's KLayout deck, LVS, and their own row on the extracted netlist). pb_bias, pb_vlim, pb_ref and pb_ctl are still schematic. Every figure in the first table comes from `signoff run signoff/pulley_bias.toml`, with the three drawn cells simulated as extracted netlists (capacitance only) and the other four as schematics, with the folded bench array and 50 pF on the well. No figure comes from the model yet. `doc/results.rst` lists every figure of every bench at every corner from the same run, and `doc/crossings.rst` holds the crossings run, which was made on the schematic before the layout.
+pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their own (DRC in Magic and the kit's KLayout deck, LVS, and their own row on the extracted netlist). pb_bias, pb_vlim, pb_ref and pb_ctl are still schematic. Every figure in the first table comes from `signoff run signoff/pulley_bias.toml`, with the three drawn cells simulated as extracted netlists (capacitance only) and the other four as schematics, with the folded bench array and 50 pF on the well. No figure comes from the model yet. `doc/results.rst` lists every figure of every bench at every corner from the same run, and `doc/crossings.rst` holds the crossings run, made with the same netlists.
 
 | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Bench |
 |---|---|---|---|---|---|---|---|
