@@ -99,7 +99,7 @@ You need ngspice, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 
 | `make budget` | Prints the residual error budget, the balance prediction and the simulated balance rows of the last `signoff run` |
 | `make array` | Types out the bench array, folded and full, with `benches/gen_array.py` |
 | `make array-check` | Compares the folded array with the full one and writes `doc/array_check.rst` (about 5 minutes) |
-| `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst` (about 15 minutes) |
+| `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst` (about 30 minutes) |
 | `make results` | Writes `doc/results.rst` from the last `signoff run` |
 
 `make test` is what continuous integration runs, through `.ci/run`.
