@@ -105,13 +105,6 @@ def cell_devices(cell, folder=CELLS):
     return devices
 
 
-def device_size(cell, instance, folder=CELLS):
-    devices = cell_devices(cell, folder)
-    if instance.lower() not in devices:
-        raise BudgetError(f"{cell} has no device {instance}")
-    return devices[instance.lower()]
-
-
 def fingers(cell, prefix, folder=CELLS):
     # a device drawn as parallel fingers prefix1, prefix2 or prefixa, prefixb: summed width, common length
     pattern = re.compile(re.escape(prefix.lower()) + r"([0-9]+|[a-z])?$")

@@ -70,12 +70,7 @@ def netlist_sources(folder):
             drawn, plain = results.netlists(run_folder)
             extracted.update(drawn)
             schematic.update(plain)
-    if not extracted:
-        return "Every figure is from the schematic."
-    text = f"The figures come from the extracted layouts of {', '.join(sorted(extracted))}, with capacitance only"
-    if schematic - extracted:
-        text += f", and from the schematics of {', '.join(sorted(schematic - extracted))}"
-    return text + "."
+    return results.describe(sorted(extracted), sorted(schematic - extracted))
 
 
 def main(argv=None):

@@ -86,14 +86,18 @@ def netlists(run_folder):
     return extracted, schematic
 
 
-def sources(run_folder):
-    extracted, schematic = netlists(run_folder)
+def describe(extracted, schematic):
+    """The sentence that names the cells simulated from their layout and from their schematic."""
     if not extracted:
         return "Every figure is from the schematic."
     text = f"The figures come from the extracted layouts of {', '.join(extracted)}, with capacitance only"
     if schematic:
         text += f", and from the schematics of {', '.join(schematic)}"
     return text + "."
+
+
+def sources(run_folder):
+    return describe(*netlists(run_folder))
 
 
 def render(run_folder, title, label=None):
