@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv gds layout-plots tables budget array array-check crossings results test pytest signoff wake clean
+.PHONY: all venv model gds layout-plots tables budget array array-check crossings results test pytest signoff wake clean
 
 all: tables budget
 
@@ -19,6 +19,12 @@ $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --quiet $(PINS)
 	touch $@
+
+# Compile the Verilog-A loop model
+model: build/model/pulley_bias.osdi
+build/model/pulley_bias.osdi: model/pulley_bias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Draw pb_ota, pb_det and pb_hold
 gds: venv
@@ -58,7 +64,7 @@ test: pytest signoff
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv gds
+signoff: venv gds model
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

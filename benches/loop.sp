@@ -53,7 +53,8 @@ let shift = middle
 echo "shift_v = $&shift"
 write loop_op.raw
 
-ac dec 40 100 100meg
+* Start at 1 Hz, because the dominant pole sits near 100 Hz and the well pole fit needs it in band
+ac dec 40 1 100meg
 write loop.raw
 .endc
 .end

@@ -44,7 +44,7 @@ Review of the plan
      - A large k_det or a long switch puts the well pole below the crossover
      - high
      - k_det of -1.0 to -1.6 at tt, ss_cold and ff_hot, gm6 of 1.54 mS, switch W/L of 60 with R_on of 150 Ohm or less
-     - loop bench at every corner and load (pm_deg, fc_khz, k_det); the well pole is not printed yet
+     - loop bench at every corner and load (pm_deg, fc_khz, well_pole_khz); planted fault halved_output_current
    * - 7
      - ff_hot with EN low: the start-up branch feeds the clamped bias, 1 to 30 uA
      - high

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from pulley import measure, raw
+from pulley import fit, measure, raw
 
 US = 1e-6
 
@@ -23,6 +23,8 @@ NOMINAL_WELL_V = 0.2
 # Loop benches
 TARGET_BAND_V = 1e-3
 CLAMP_BAND_V = 15e-3
+WELL_FIT_LAG_DEG = 200
+WELL_GUESS_LAG_DEG = 135
 
 # Start-up
 SUPPLY_MIN_V = 1.62
@@ -124,7 +126,28 @@ def loop_figures(frequency, gain, vpw, target, bias_ok, vdd):
     margin, crossover = measure.phase_margin(frequency, gain)
     figures.update({"pm_deg": margin, "fc_khz": crossover / 1e3,
                     "dc_gain_db": float(20 * np.log10(abs(gain[0])))})
+    figures["well_pole_khz"] = well_pole(frequency, gain) / 1e3
     return figures
+
+
+def well_band(frequency, gain):
+    # The nulling zero and the detector's pole bend the loop gain away from two poles above the
+    # well pole, so the fit stops near 200 degrees of lag, which two poles never reach. At 20 pF
+    # the well pole sits among those higher poles, so the band also runs to at least three times the
+    # frequency of 135 degrees of lag, to keep the pole inside it.
+    lag = -np.degrees(np.unwrap(np.angle(gain)))
+    past = np.flatnonzero(lag >= WELL_FIT_LAG_DEG)
+    if len(past) == 0:
+        return len(frequency)
+    knee = frequency[np.flatnonzero(lag >= WELL_GUESS_LAG_DEG)[0]]
+    return max(past[0] + 1, int(np.searchsorted(frequency, 3 * knee)) + 1)
+
+
+def well_pole(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    end = well_band(frequency, gain)
+    _, _, pole = fit.two_pole(frequency[:end], gain[:end])
+    return pole
 
 
 def limloop_figures(frequency, gain, vpw, vlim, bias_ok, vdd):
@@ -300,7 +323,7 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         figures = BENCHES[args.bench](args.folder)
-    except (raw.RawError, measure.MeasureError, FigureError) as error:
+    except (raw.RawError, measure.MeasureError, fit.FitError, FigureError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

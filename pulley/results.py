@@ -10,7 +10,7 @@ from pathlib import Path
 SHOWN = {
     "balance": ("pws_v", "k_det", "vlim_v"),
     "wake": ("wake_us", "vpw_v", "vpw_peak_v", "detect_error_mv", "rail_ok", "in_control"),
-    "loop": ("pm_deg", "fc_khz", "dc_gain_db", "loop_vpw_v"),
+    "loop": ("pm_deg", "fc_khz", "well_pole_khz", "dc_gain_db", "loop_vpw_v"),
     "limloop": ("pm_deg", "fc_khz", "limit_vpw_v"),
     "startup": ("t90_us", "final_ua", "vpw_peak_v"),
     "refresh": ("dip_mv", "refresh_us", "held_v", "vpw_peak_v"),

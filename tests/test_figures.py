@@ -132,6 +132,28 @@ def test_loop_margin_is_printed_at_the_target_only():
     assert "pm_deg" not in figures.loop_figures(FREQ, gain, 0.2, 0.2, 0.0, VDD)
 
 
+def test_loop_well_pole_is_the_higher_pole_of_the_loop_gain():
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2)
+    found = figures.loop_figures(FREQ, gain, 0.2, 0.2, VDD, VDD)
+    print(f"well pole {found['well_pole_khz']:.1f} kHz, expected {POLE2 / 1e3:.1f} kHz")
+    assert found["well_pole_khz"] == pytest.approx(POLE2 / 1e3, rel=0.01)
+    slow = figures.loop_figures(FREQ, two_pole(FREQ, GAIN, POLE1, POLE2 / 2), 0.2, 0.2, VDD, VDD)
+    assert slow["well_pole_khz"] == pytest.approx(POLE2 / 2e3, rel=0.01)
+
+
+def test_loop_well_pole_fit_stops_where_higher_poles_take_over():
+    # a third pole a decade above the well pole moves the fitted pole by a few percent only
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2, p3=10 * POLE2)
+    found = figures.loop_figures(FREQ, gain, 0.2, 0.2, VDD, VDD)
+    assert found["well_pole_khz"] == pytest.approx(POLE2 / 1e3, rel=0.15)
+
+
+def test_loop_well_pole_is_printed_with_the_margin_only():
+    gain = two_pole(FREQ, GAIN, POLE1, POLE2)
+    assert "well_pole_khz" not in figures.loop_figures(FREQ, gain, 0.2015, 0.2, VDD, VDD)
+    assert "well_pole_khz" not in figures.loop_figures(FREQ, gain, 0.2, 0.2, 0.0, VDD)
+
+
 def test_loop_with_inverted_gain_fails():
     gain = two_pole(FREQ, GAIN, POLE1, POLE2, sign=-1.0)
     with pytest.raises(MeasureError):
