@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv model gds layout-plots tables budget array array-check crossings results test pytest signoff wake clean
+.PHONY: all venv model gds layout-plots plots tables budget array array-check crossings results test pytest signoff wake clean
 
 all: tables budget
 
@@ -69,6 +69,14 @@ signoff: venv gds model
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
+
+# Plot the datasheet's curves from the last signoff run
+RUN := build/signoff/pulley_bias
+plots: venv
+	$(PY) -m pulley.plots wake_corners $(RUN) doc/wake_corners.png
+	$(PY) -m pulley.plots model_wake $(RUN) doc/model_wake.png
+	$(PY) -m pulley.plots balance_temperature $(RUN) doc/balance_temperature.png
+	$(PY) -m pulley.plots loop_gain $(RUN) doc/loop_gain.png
 
 # Run the typical wake-up and plot it
 wake: venv

@@ -121,3 +121,25 @@ Well step at power-down
 -----------------------
 
 When EN falls, pb_det's clamp pulls N1's gate (t2) from about 0.36 V to VSS 30 to 100 ns after the switch opens, and the step couples into the held well through N1's gate-to-body capacitance. It moves the well by 2.5 to 3.4 mV at ff_hot and is part of the hold droop of the whole generator (schematic). It is not mended, because the hold droop stays within its limit.
+
+Loop model fitting
+------------------
+
+The first model missed the core's wake-up by -36 % at tt and -100 % at sf (``model`` bench). Four causes were found and mended:
+
+- The detector was a quadratic fitted around the balance point, which is far off at sf, where no balance exists and the curve bends sharply below 0.1 V. The model put the sf well at 12 mV instead of 0 V. The detector is now a table of DETECT minus REF at ten well voltages from the ``model`` bench's sweep.
+- The detector's slow start after bias_ok (0.15 to 0.33 us) was modelled as a pole on DETECT, which also lagged every small-signal change of the well and made the model's loop ring at tt. The detector's small-signal response is about 10 ns (a 50 mV step of its well). The start is now a term that decays on its own, so that DETECT follows the well at once.
+- The slew rate was solved from a small and a 0.3 V input step with a tanh first stage, which diverged, because the degenerated pair stays linear almost to its full tail current. The unity-gain frequency now comes from the op-amp's AC gain, and the tail current from the slope of a 0.6 V step.
+- In preset the model held the output gate where the output stage balances in saturation, so OUT jumped by about a volt into its 1 pF node before the switch closed. The preset now sets the gate where the push equals the sink's current at the preset OUT, and the push falls exponentially with the gate, as in weak inversion. The model also carries the few millivolts that the detector's start couples into the well before the switch closes, which set the 9 mV bump and the 1.28 us wake-up at sf.
+
+The model is fast at fs (-13.9 %), because the core's clamp engages late and rings once at VLIM, and the model's lagged clamp does not reproduce the overshoot. This is the same late clamp as the startup_peak row.
+
+Loop gain below its first pole
+------------------------------
+
+The loop bench swept from 100 Hz, on the dominant pole (92 to 100 Hz at tt), so dc_gain_db read 3.5 dB low and a two-pole fit could not place the first pole inside the data. The sweep now starts at 1 Hz. The fitted well pole is the effective second pole of the loop gain, fitted up to 200 degrees of lag and at least to three times the frequency of 135 degrees.
+
+Read margin spread of the well alone
+------------------------------------
+
+The read static noise margin of the bench cell falls about 0.10 mV for every millivolt of forward well bias. At a fixed 0.2 V well the fs and sf corners sit 58 mV above and 69 mV below tt. Cancelling that would need a well near 0.7 V at fs and near -0.9 V at sf, while the range ends at VLIM and 0 V, so the spread ratio is 0.69 (``snm`` bench) against the stretch row's 0.5, and about 0.68 even with a perfect clamp over the full range (scratch well sweeps of the same bench cell). Most of the skew corners' spread comes from the PMOS moving the inverter's trip point, which the p-well cannot reach. The second loop on the PMOS n-well is the natural fix. No design change was made.

@@ -258,3 +258,14 @@ The drawn cells pb_ota, pb_det and pb_hold were reviewed against the schematic r
      - low
      - Not mended. The hold droop stays within its limit (15.9 mV at ff_hot, extracted)
      - hold_droop row
+   * - M1
+     - A model whose wake-up matches only at tt can hide a wrong sequence or a wrong rail at the skew corners
+     - high
+     - The model is fitted at every corner from block simulations of the extracted cells, and its wake-up is compared with the core's under the same bench at every corner
+     - model_agreement row (``model`` bench)
+   * - M2
+     - A halved output-stage current lowers the well pole, which the closed-loop rows alone may not show
+     - medium
+     - The ``model`` bench prints the fitted well pole and the loop bench prints the loop's well pole. The halved current is a planted fault
+     - halved_output_current fault, caught by phase_margin at fs with 100 pF
+

@@ -17,6 +17,10 @@ SHOWN = {
     "hold": ("droop_mv", "hold_us", "hold_beyond_us", "vpw_v"),
     "supply": ("active_ua", "pd_ua"),
     "residual": ("residual_mv", "vpw_v"),
+    "model": ("wake_core_us", "wake_model_us", "wake_error_pct", "well_pole_khz", "unity_khz",
+              "slew_v_per_us", "t_close"),
+    "snm": ("snm_tt_loop_mv", "snm_fs_loop_mv", "snm_sf_loop_mv", "spread_loop_mv", "spread_fixed_mv",
+            "spread_ratio"),
 }
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -24,7 +28,7 @@ LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def figures_of(folder):
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
