@@ -3,13 +3,15 @@
 PINS := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 spicelib==1.6.4 pytest==9.2.0 gdstk==1.0.3
 VENV := .venv
 PY := $(VENV)/bin/python
+# Options of the long records, for example --out FOLDER --reuse
+RECORDS_FLAGS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv model gds layout-plots plots tables budget array array-check crossings results test pytest signoff wake clean
+.PHONY: all venv model gds layout-plots plots tables budget array array-check crossings duty-cycle hold-temperature results test pytest signoff wake clean
 
 all: tables budget
 
@@ -53,6 +55,14 @@ array-check: venv
 # Run each block's shortest bench at the crossings, about 10 minutes
 crossings: venv
 	$(PY) -m pulley.crossings doc/crossings.rst
+
+# Run a 1 ms duty cycle of hold and refresh on the loop model, about 5 minutes on 2 cores
+duty-cycle: venv model
+	MPLBACKEND=Agg $(PY) -m pulley.records duty-cycle $(RECORDS_FLAGS)
+
+# Run the longest hold against temperature on the loop model, about 15 minutes on 2 cores
+hold-temperature: venv model
+	MPLBACKEND=Agg $(PY) -m pulley.records hold-temperature $(RECORDS_FLAGS)
 
 # Write the corner results of the last signoff run
 results: venv

@@ -124,7 +124,9 @@ The longest hold is the time for the well to droop by 20 mV with EN low (hold_us
      - 146
      - 0.15
 
-The droop follows the array's junction leakage, which grows steeply with temperature and with the well's forward bias, so the hot corners and the corners that rail at VLIM hold the shortest. Size the refresh interval from the worst die that your product must serve, not from tt. ``doc/hold_temperature.rst`` gives the longest hold against temperature at each corner from the model, and ``doc/duty_cycle.rst`` a long record of hold and refresh.
+On the model (``make duty-cycle``, fitted at each condition), the well at ff_hot, 1.98 V and 85 C stays within 17.1 mV of its settled value through 1 ms of 11.3 us holds and 5 us refreshes, and the model's longest hold there is 14.2 us against the hold bench's 13.8 us. At fs, 1.98 V and 85 C no hold keeps the well within 20 mV, because the floating well droops another 45 mV between EN rising and the switch closing 0.87 us later.
+
+The droop follows the array's junction leakage, which grows steeply with temperature and with the well's forward bias, so the hot corners and the corners that rail at VLIM hold the shortest. Size the refresh interval from the worst die that your product must serve, not from tt. ``doc/hold_temperature.rst`` gives the longest hold against temperature at each corner from the model (``make hold-temperature``). At 85 C it is 14.2 to 15.0 us at tt, ss_cold and ff_hot and 0.2 us at fs, and at 27 C more than 1 ms except at fs (11.6 us) and sf, where the 0 V well rises 20 mV in 666 us. ``doc/duty_cycle.rst`` gives a long record of hold and refresh.
 
 Performance
 -----------
@@ -359,7 +361,7 @@ The detector's own mismatch moves the balance point instead of the residual. Its
 The loop model
 --------------
 
-``model/pulley_bias.va`` has the same ports as pulley_bias, so a testbench drives either. It models the sequence (bias_ok, preset, run and the switch closing, as smooth functions of the time since EN rose), the detector as a table of DETECT minus REF at ten well voltages with a start-up pole, the reference, the op-amp as a Miller stage (unity-gain frequency, slew rate, output transconductance, sink current and the preset follower's lead), the limit stage with its lag, the hold switch's on-resistance and the hold leakage. The ``model`` bench fits these parameters at each corner and runs the model and the core under the wake bench. The error is that of the model's wake-up against the core's, taken against 1 us where the core's wake-up is shorter than 1 us.
+``model/pulley_bias.va`` has the same ports as pulley_bias, so a testbench drives either. It models the sequence (bias_ok, preset, run and the switch closing, as smooth functions of the time since EN rose), the detector as a table of DETECT minus REF at ten well voltages with a start-up pole, the reference, the op-amp as a Miller stage (unity-gain frequency, slew rate, output transconductance, sink current and the preset follower's lead), the limit stage with its lag, the hold switch's on-resistance and the hold leakage of the switch and the detector's well, as a diode-like current fitted at 0.2 and 0.35 V. The ``model`` bench fits these parameters at each corner and runs the model and the core under the wake bench. The error is that of the model's wake-up against the core's, taken against 1 us where the core's wake-up is shorter than 1 us.
 
 .. list-table::
    :header-rows: 1

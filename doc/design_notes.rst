@@ -132,6 +132,8 @@ The first model missed the core's wake-up by -36 % at tt and -100 % at sf (``mod
 - The slew rate was solved from a small and a 0.3 V input step with a tanh first stage, which diverged, because the degenerated pair stays linear almost to its full tail current. The unity-gain frequency now comes from the op-amp's AC gain, and the tail current from the slope of a 0.6 V step.
 - In preset the model held the output gate where the output stage balances in saturation, so OUT jumped by about a volt into its 1 pF node before the switch closed. The preset now sets the gate where the push equals the sink's current at the preset OUT, and the push falls exponentially with the gate, as in weak inversion. The model also carries the few millivolts that the detector's start couples into the well before the switch closes, which set the 9 mV bump and the 1.28 us wake-up at sf.
 
+The first long records on the model held the ff_hot well for 20.6 us, against 13.8 us from the hold bench, because the model's hold leakage was fitted from the open switch alone. Most of the generator's own leakage comes from the powered-down detector, through N1's pocket, whose p-well is the array's. The hold leakage is now fitted from the switch and the detector together at 0.2 and 0.35 V as a diode-like current, and the model holds the ff_hot well for 14.2 us (``make duty-cycle``).
+
 The model is fast at fs (-13.9 %), because the core's clamp engages late and rings once at VLIM, and the model's lagged clamp does not reproduce the overshoot. This is the same late clamp as the startup_peak row.
 
 Loop gain below its first pole

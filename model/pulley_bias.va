@@ -54,7 +54,8 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
     // Hold switch and leakage
     parameter real r_on = 150 from (0:inf);
     parameter real g_off = 1e-12 from [0:inf);
-    parameter real g_hold = 1e-12;
+    parameter real i_hold = 1e-12;
+    parameter real v_hold = 1.0 from (0:inf);
 
     // Detector power-up coupling onto the well
     parameter real c_kick = 0 from [0:inf);
@@ -153,9 +154,9 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
         I(out, VSS) <+ 1e-2 * parked * V(out, VSS);
         I(out, VSS) <+ 1e-2 * preset * (V(out, VSS) - V(VPW, VSS) - v_preset - k_preset * (detect - ref));
 
-        // Hold switch and the leakage that the well sees in hold
+        // Hold switch, and the leakage of the switch and the detector's well junctions
         I(out, VPW) <+ V(out, VPW) * (closed / r_on + g_off);
-        I(VPW, VSS) <+ g_hold * V(VPW, VSS);
+        I(VPW, VSS) <+ i_hold * (exp(V(VPW, VSS) / v_hold) - 1.0);
         I(VPW, VSS) <+ -c_kick * ddt(biased * vdd);
     end
 endmodule

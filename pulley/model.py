@@ -31,6 +31,8 @@ SINK_PLATEAU_V = 0.4
 WAKE_BAND_V = 5e-3
 OUTPUT_BAND_HZ = 50e3
 PRESET_SPAN_V = 0.3
+LEAK_WELLS_V = (0.2, 0.35)
+LINEAR_LEAK_V = 10.0
 
 # The error is taken against at least 1 us, where the core's well barely moves
 ERROR_FLOOR_S = 1e-6
@@ -260,9 +262,9 @@ def sink_deck(includes):
 
 def hold_deck(includes):
     closed = [("hold_g", 1)]
-    opened = [("hold_h", 0)]
-    return "\n".join([
-        "pulley-bias model fit, hold switch",
+    opened = [("hold_h", 0), ("off", 0), ("off_b", 1)]
+    lines = [
+        "pulley-bias model fit, hold switch and well leakage",
         includes,
         "vdd vdd 0 {vdd}",
         _source_lines(closed + opened),
@@ -270,11 +272,36 @@ def hold_deck(includes):
         "xon vdd 0 hold_g out_on vpw_on pb_hold",
         "vouton out_on 0 0.2",
         "vvpwon vpw_on 0 0.201",
-        "* open switch, OUT parked at VSS and the well at its operating point",
-        "xoff vdd 0 hold_h 0 vpw_off pb_hold",
-        "vvpwoff vpw_off 0 0.2",
-        _control("i(vvpwon) i(vvpwoff)", "op\nwrite hold.raw"),
-    ])
+    ]
+
+    # open switch and powered-down detector, whose well is the array's, at two well voltages
+    for index, level in enumerate(LEAK_WELLS_V):
+        lines += [f"* leakage at a {level:g} V well",
+                  f"xoff{index} vdd 0 hold_h 0 well{index} pb_hold",
+                  f"xdet{index} vdd 0 off off_b 0 well{index} detect{index} pb_det",
+                  f"vwell{index} well{index} 0 {level}"]
+    saves = " ".join(f"i(vwell{index})" for index in range(len(LEAK_WELLS_V)))
+    lines.append(_control(f"i(vvpwon) {saves}", "op\nwrite hold.raw"))
+    return "\n".join(lines)
+
+
+def leakage_curve(low, high):
+    # i = i_hold (exp(v / v_hold) - 1) through the two wells' currents
+    (v1, i1), (v2, i2) = low, high
+    if not (0 < v1 < v2 and 0 < i1 < i2):
+        raise ModelError(f"the well leaks {i1:g} A at {v1:g} V and {i2:g} A at {v2:g} V, not a rising diode")
+    ratio = i2 / i1
+    if ratio <= v2 / v1:
+        return {"i_hold": i1 / v1 * LINEAR_LEAK_V, "v_hold": LINEAR_LEAK_V}
+    low_v, high_v = 1e-3, LINEAR_LEAK_V
+    for _ in range(100):
+        middle = 0.5 * (low_v + high_v)
+        if math.expm1(v2 / middle) / math.expm1(v1 / middle) > ratio:
+            low_v = middle
+        else:
+            high_v = middle
+    v_hold = 0.5 * (low_v + high_v)
+    return {"i_hold": i1 / math.expm1(v1 / v_hold), "v_hold": v_hold}
 
 
 def wake_deck(includes, model):
@@ -435,12 +462,14 @@ def fit_sink(folder):
 def fit_hold(folder):
     point = read(folder, "hold")
 
-    # each source's current flows into its positive node, so the switch current leaves it
+    # each source's current flows into its positive node, so the well's current leaves it
     closed = -point.value("i(vvpwon)")
-    leak = -point.value("i(vvpwoff)")
     if closed <= 0:
         raise ModelError(f"the closed switch carries {closed:g} A with 1 mV across it")
-    return {"r_on": 1e-3 / closed, "g_hold": leak / 0.2}
+    leaks = [(level, -point.value(f"i(vwell{index})")) for index, level in enumerate(LEAK_WELLS_V)]
+    figures = leakage_curve(*leaks)
+    figures["r_on"] = 1e-3 / closed
+    return figures
 
 
 def parameters(fits, vdd):
@@ -459,7 +488,7 @@ def parameters(fits, vdd):
         "gm1": gm1, "itail": steps["itail"], "cc": MILLER_F, "r1": stage, "r6": stage,
         "gm6": gm6, "isink": sink["isink"], "vdsat": sink["vdsat"],
         "v_offset": gain["offset_v"], "v_preset": preset["v_preset"], "k_preset": preset["k_preset"], "vclamp": steps["vclamp"], "g_lim": steps["g_lim"],
-        "tau_lim": steps["tau_lim"], "r_on": hold["r_on"], "g_hold": hold["g_hold"],
+        "tau_lim": steps["tau_lim"], "r_on": hold["r_on"], "i_hold": hold["i_hold"], "v_hold": hold["v_hold"],
         "c_kick": sequence["v_kick"] * well / vdd,
     } | {name: value for name, value in detector.items() if name.startswith("det_")}
 

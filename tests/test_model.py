@@ -127,7 +127,7 @@ def fits(r_out=800.0, pole=4e6, r_on=80.0, unity=0.36e6, a0=4000.0):
     output = {"r_out": r_out, "well_pole_hz": pole}
     steps = {"itail": 9e-6, "vclamp": 0.38, "g_lim": 1e-3, "tau_lim": 20e-9}
     sink = {"isink": 90e-6, "vdsat": 0.065}
-    hold = {"r_on": r_on, "g_hold": 1e-11}
+    hold = {"r_on": r_on, "i_hold": 1e-12, "v_hold": 0.05}
     preset = {"v_preset": 0.014, "k_preset": 0.03}
     return (sequence, detector, gain, output, steps, sink, hold, preset)
 
@@ -157,3 +157,24 @@ def test_stage_resistances_give_back_the_gain():
 def test_model_card_lists_every_parameter():
     card = model.model_card({"t_run": 0.86, "k_preset": -0.03})
     assert card == ".model pulley_bias_fit pulley_bias_va t_run=0.86 k_preset=-0.03"
+
+
+# Hold leakage
+
+def test_diode_leakage_returns_its_slope_and_scale():
+    current = lambda v: 2e-12 * math.expm1(v / 0.04)
+    leak = model.leakage_curve((0.2, current(0.2)), (0.35, current(0.35)))
+    assert leak["v_hold"] == pytest.approx(0.04, rel=1e-4)
+    assert leak["i_hold"] == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_linear_leakage_keeps_its_conductance():
+    leak = model.leakage_curve((0.2, 2e-9), (0.35, 3.5e-9))
+    assert leak["i_hold"] / leak["v_hold"] == pytest.approx(1e-8, rel=1e-9)
+
+
+def test_leakage_out_of_the_well_in_either_order_fails():
+    with pytest.raises(model.ModelError):
+        model.leakage_curve((0.2, -1e-9), (0.35, -2e-9))
+    with pytest.raises(model.ModelError):
+        model.leakage_curve((0.2, 2e-9), (0.35, 1e-9))

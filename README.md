@@ -105,9 +105,11 @@ You need ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`)
 | `make array` | Types out the bench array, folded and full, with `benches/gen_array.py` |
 | `make array-check` | Compares the folded array with the full one and writes `doc/array_check.rst` (about 5 minutes) |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes `doc/crossings.rst` (about 30 minutes) |
+| `make duty-cycle` | Fits the model at ff_hot and at fs (1.98 V, 85 C), runs 1 ms of hold and refresh on it, and writes `doc/duty_cycle.rst` (about 5 minutes) |
+| `make hold-temperature` | Fits the model at each corner and at 0, 27, 55 and 85 C, runs the longest hold on it, and writes `doc/hold_temperature.rst` (about 15 minutes) |
 | `make results` | Writes `doc/results.rst` from the last `signoff run` |
 
-`make test` is what continuous integration runs, through `.ci/run`.
+`make test` is what continuous integration runs, through `.ci/run`. The two model records run outside it, on 2 cores; `RECORDS_FLAGS="--out FOLDER --reuse"` puts the fits elsewhere and keeps fits already there.
 
 ## Layout of the repository
 
