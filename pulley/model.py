@@ -73,6 +73,16 @@ def is_high(level, vdd):
     return level > vdd / 2
 
 
+def require_bias(plot, what, node="v(bias_ok)"):
+    # a dead bias leaves every block idle, and a fit of it would look plausible
+    bias = plot.trace(node).real
+    supply = plot.trace("v(vdd)").real
+    if plot.kind == "tran":
+        bias, supply = bias[-1:], supply[-1:]
+    if not all(is_high(level, vdd) for level, vdd in zip(bias, supply)):
+        raise ModelError(f"the bias is not running in {what}")
+
+
 def rate(time, out, low, high):
     start = measure.crossing_time(time, out, low, "either")
     end = measure.crossing_time(time, out, high, "either", after=start)
@@ -164,12 +174,12 @@ def detector_deck_dc(includes):
     ])
 
 
-def _opamp_common(includes):
+def _opamp_common(includes, controls=None):
     return "\n".join([
         includes,
         "vdd vdd 0 {vdd}",
         "vdda vdda 0 {vdd}",
-        _source_lines(RUNNING),
+        _source_lines(controls or RUNNING),
         "xbias vdd 0 en en_b nbias pbias bias_ok pb_bias",
         "xvlim vdd 0 en en_b pbias vlim pb_vlim",
         "vref inn 0 {vdd/2}",
@@ -201,12 +211,7 @@ PRESET = [("en", 1), ("en_b", 0), ("on", 1), ("on_b", 0), ("run", 0), ("run_b", 
 def preset_deck(includes):
     return "\n".join([
         "pulley-bias model fit, op-amp preset",
-        includes,
-        "vdd vdd 0 {vdd}",
-        _source_lines(PRESET),
-        "xbias vdd 0 en en_b nbias pbias bias_ok pb_bias",
-        "xvlim vdd 0 en en_b pbias vlim pb_vlim",
-        "vref inn 0 {vdd/2}",
+        _opamp_common(includes, PRESET),
         "vinp inp inn 0",
         "* the held well sits just above VSS, as after the detector's start",
         "vwell vpw 0 0.004",
@@ -315,7 +320,7 @@ def wake_deck(includes, model):
     for line in body:
         low = line.strip().lower()
         if low.startswith("save "):
-            line = "save v(vdd) v(vpw) v(en)"
+            line = "save v(vdd) v(vpw) v(en)" if model else "save v(vdd) v(vpw) v(en) v(xdut.xcore.bias_ok)"
         elif low.startswith("write "):
             line = f"write {name}.raw"
         elif low == ".control" and model:
@@ -377,8 +382,7 @@ def fit_detector(folder):
 
 def fit_gain(folder):
     point = read(folder, "gain_op")
-    if not is_high(point.value("v(bias_ok)"), point.value("v(vdd)")):
-        raise ModelError("the bias is not running in the gain deck")
+    require_bias(point, "the gain deck")
     plot = read(folder, "gain")
     frequency = plot.axis.real
     gain = plot.trace("v(out)") / plot.trace("v(inp)")
@@ -389,6 +393,7 @@ def fit_gain(folder):
 
 def fit_preset(folder):
     point = read(folder, "preset")
+    require_bias(point, "the preset deck")
     error = point.axis
     lead = point.trace("v(out)").real - point.trace("v(vpw)").real
     near = np.abs(error) <= PRESET_SPAN_V
@@ -423,6 +428,8 @@ def steps_current(step, gm1, itail):
 
 
 def fit_steps(folder, gm1):
+    for name in ("step_linear", "step_large", "step_clamp"):
+        require_bias(read(folder, name), f"the {name} deck")
     plot = read(folder, "step_large")
     slew = rate(plot.axis, plot.trace("v(out)").real, SLEW_FROM_V, SLEW_TO_V)
     plot = read(folder, "step_linear")
@@ -454,6 +461,7 @@ def fit_steps(folder, gm1):
 
 def fit_sink(folder):
     plot = read(folder, "sink")
+    require_bias(plot, "the sink deck")
 
     # the sink draws its current out of the source's positive node
     return sink_curve(plot.axis, -plot.trace("i(vout)").real)
@@ -498,8 +506,10 @@ def model_card(values):
     return f".model pulley_bias_fit pulley_bias_va {text}"
 
 
-def wake_us(folder, name, vdd):
+def wake_us(folder, name, vdd, bias=None):
     plot = read(folder, name)
+    if bias:
+        require_bias(plot, name, bias)
     time = plot.axis
     start = measure.crossing_time(time, plot.trace("v(en)").real, vdd / 2, "rise")
     return measure.settle_time(time, plot.trace("v(vpw)").real, start, WAKE_BAND_V) / US
@@ -554,7 +564,7 @@ def main(argv=None):
         run_deck(folder, "model_wake", wake_deck(view, True))
         run_deck(folder, "core_wake", wake_deck(core, False))
         model = wake_us(folder, "model_wake", vdd)
-        transistors = wake_us(folder, "core_wake", vdd)
+        transistors = wake_us(folder, "core_wake", vdd, "v(xdut.xcore.bias_ok)")
     except (ModelError, fit.FitError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -46,18 +46,22 @@ def _save(figure, output):
     print(f"wrote {output}")
 
 
-def wake_corners(run, output):
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        plot = raw.read(os.path.join(_spec(run, "wake", corner), "wake.raw"))
-        axis.plot(plot.axis / US, plot.trace("v(vpw)").real, label=corner)
+def _well_against_time(figure, axis, title, output):
     axis.set_xlim(0, 8)
     axis.set_xlabel("time (us), EN rises at 1 us")
     axis.set_ylabel("VPW (V)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="center right")
-    axis.set_title("Wake-up at each corner, drawn cells extracted")
+    axis.set_title(title)
     _save(figure, output)
+
+
+def wake_corners(run, output):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        plot = raw.read(os.path.join(_spec(run, "wake", corner), "wake.raw"))
+        axis.plot(plot.axis / US, plot.trace("v(vpw)").real, label=corner)
+    _well_against_time(figure, axis, "Wake-up at each corner, drawn cells extracted", output)
 
 
 def model_wake(run, output):
@@ -69,13 +73,7 @@ def model_wake(run, output):
         color = f"C{index}"
         axis.plot(core.axis / US, core.trace("v(vpw)").real, color=color, label=corner)
         axis.plot(model.axis / US, model.trace("v(vpw)").real, color=color, linestyle="--")
-    axis.set_xlim(0, 8)
-    axis.set_xlabel("time (us), EN rises at 1 us")
-    axis.set_ylabel("VPW (V)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="center right")
-    axis.set_title("Core (solid) and Verilog-A model (dashed)")
-    _save(figure, output)
+    _well_against_time(figure, axis, "Core (solid) and Verilog-A model (dashed)", output)
 
 
 def balance_temperature(run, output):

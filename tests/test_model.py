@@ -178,3 +178,32 @@ def test_leakage_out_of_the_well_in_either_order_fails():
         model.leakage_curve((0.2, -1e-9), (0.35, -2e-9))
     with pytest.raises(model.ModelError):
         model.leakage_curve((0.2, 2e-9), (0.35, 1e-9))
+
+
+# Bias check
+
+class Trace:
+    def __init__(self, kind, bias, supply=1.8):
+        self.kind = kind
+        self.waves = {"v(bias_ok)": np.asarray(bias, dtype=float),
+                      "v(vdd)": np.full(len(bias), supply)}
+
+    def trace(self, name):
+        return self.waves[name]
+
+
+def test_running_bias_passes_and_a_dead_one_fails():
+    model.require_bias(Trace("op", [1.79]), "op")
+    with pytest.raises(model.ModelError):
+        model.require_bias(Trace("op", [0.2]), "op")
+
+
+def test_sweep_needs_the_bias_at_every_point():
+    with pytest.raises(model.ModelError):
+        model.require_bias(Trace("dc", [1.8, 1.8, 0.3, 1.8]), "dc")
+
+
+def test_transient_is_judged_at_its_end_not_its_start():
+    model.require_bias(Trace("tran", [0.0, 0.5, 1.8]), "tran")
+    with pytest.raises(model.ModelError):
+        model.require_bias(Trace("tran", [1.8, 1.8, 0.0]), "tran")
