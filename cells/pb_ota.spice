@@ -50,6 +50,11 @@ xfold1 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58
 xfold2 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xfoldcopy1 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xfoldcopy2 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Bleeders keep both loads conducting when the pair is fully steered, so the limit stage's
+* steering current reaches the Miller node at once instead of first pulling the idle load's
+* gate down from near VDD.
+xbleedl left ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA each side
+xbleedr right ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Miller compensation
 * The Miller node is the sink's gate, which sits a threshold above VSS, so Cc holds it against
@@ -95,6 +100,14 @@ xdrv9 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58
 xdrv10 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xdrv11 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xdrv12 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* Floor of the Miller node
+* Source current tops out at 48 uA once the sink copy is off. Below that point the Miller node
+* would keep falling under the first stage and cost the limit stage a long recovery, so a
+* follower from a two-diode stack at an eighth of the copy's current holds it there.
+xflfeed vfloor pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
+xfltop vfloor vfloor flmid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sink fingers, so the floor tracks the sink's threshold
+xflbot flmid flmid VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xfloor VDD vfloor drive VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Limit stage
 xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 16 uA tail, twice the first stage's
@@ -139,7 +152,8 @@ xlsteer1 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16
 xlsteer2 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlsteer3 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlsteer4 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a quarter from the tail's 1:4 bias, so the tail drops by the clamp current
+xlsub1 tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two quarters from the tail's 1:4 bias, so the tail drops by twice the clamp current
+xlsub2 tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Preset follower
 * While preset is asserted the Miller node is driven so that OUT follows the held well,
@@ -171,6 +185,7 @@ xpkeepf pf preset VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xpkeept ptail preset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * Park
+xparkf vfloor on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xparkd drive on_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xparkg gate on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xparks split on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
