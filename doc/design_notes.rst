@@ -38,7 +38,7 @@ pb_core named its block enable ``en`` beside the port ``EN``. SPICE node names i
 Bias current against device width
 ---------------------------------
 
-Devices on nbias and pbias do not scale with width across the kit's model bins. A pfet_01v8 W = 8 um, L = 1 um on pbias carried 2.5 uA instead of 4 uA, and a nfet_01v8 W = 10 um carried 3 to 42 % more current per micron than W = 1 um. Every bias-critical copy is a repeated W = 1 um (NMOS) or W = 2 um (PMOS) unit device.
+Devices on nbias and pbias do not scale with width across the kit's model bins. A pfet_01v8 W = 8 um, L = 1 um on pbias carried 2.5 uA instead of 4 uA, and a nfet_01v8 W = 10 um carried 3 to 42 % more current per micron than W = 1 um. Every current source taken directly from nbias or pbias in pb_det, pb_ota and pb_vlim is therefore a repeated unit of the output device it copies (nfet_01v8 W = 1 um, L = 1 um on nbias, pfet_01v8 W = 2 um, L = 1 um on pbias). Wider copies are made only from a local reference inside a block. pb_det's W = 8 um PMOS and W = 4 um NMOS copies repeat their own reference device at the same size, while pb_ota's L = 2 um sinks of W = 8 um and 20 um hang from a W = 8 um diode, and pb_bias's xm6 copies m1 at W = 10.8 um against 10 um, a width trimmed in simulation to carry Iu. The ratio of such a copy holds only as simulated, so you must rerun its block at every corner after a size change.
 
 Bias core
 ---------
