@@ -4,8 +4,13 @@
 * Local current reference
 * One nbias unit feeds a degenerated PMOS diode. Its copies set the N0 and P0 currents, so the
 * error of the shared reference cancels and only the degenerated copies must match.
-xrs pref nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 Iu PTAT
-xpr pref pref sr VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copies match through their resistors
+* The diode closes through a follower, because pref falls to 0.02 V at ss_cold and a unit hung
+* directly from it ran at 0.11 V of drain and 16% below the nbias diode's current. The follower
+* lifts the unit's drain to between 0.59 and 0.90 V, near the diode's own 0.61 to 0.70 V.
+xrs fb nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 Iu PTAT
+xpr fb pref sr VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copies match through their resistors
+xrf VDD fb pref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ follower, W = 4 for a low Vgs, so fb stays near the diode at ff_hot
+xrb pref nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ follower bias, near triode at ss_cold, which only slows pref
 xrpr_1 VDD rpr_1 VSS sky130_fd_pr__res_high_po w=0.35 l=61.74 $ 0.45 V of degeneration, eight segments as drawn
 xrpr_2 rpr_1 rpr_2 VSS sky130_fd_pr__res_high_po w=0.35 l=61.74
 xrpr_3 rpr_2 rpr_3 VSS sky130_fd_pr__res_high_po w=0.35 l=61.74
