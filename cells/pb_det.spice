@@ -156,14 +156,14 @@ xp0d1 VSS VSS b b sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 p
 xp0d2 VSS VSS b b sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
 xp0d3 VSS VSS b b sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
 xp0d4 VSS VSS b b sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xrrc1 b rrc1 VSS sky130_fd_pr__res_high_po w=0.5 l=61.05 $ tap r = 0.511
-xrrc2 rrc1 rrc2 VSS sky130_fd_pr__res_high_po w=0.5 l=61.05
-xrrc3 rrc2 rrc3 VSS sky130_fd_pr__res_high_po w=0.5 l=61.05
-xrrc4 rrc3 t2 VSS sky130_fd_pr__res_high_po w=0.5 l=61.05
-xrrd1 t2 rrd1 VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
-xrrd2 rrd1 rrd2 VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
-xrrd3 rrd2 rrd3 VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
-xrrd4 rrd3 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=63.9
+xrrc1 b rrc1 VSS sky130_fd_pr__res_high_po w=0.5 l=60.55 $ tap r = 0.515, balance at 0.2 V with the reference at its full current
+xrrc2 rrc1 rrc2 VSS sky130_fd_pr__res_high_po w=0.5 l=60.55
+xrrc3 rrc2 rrc3 VSS sky130_fd_pr__res_high_po w=0.5 l=60.55
+xrrc4 rrc3 t2 VSS sky130_fd_pr__res_high_po w=0.5 l=60.55
+xrrd1 t2 rrd1 VSS sky130_fd_pr__res_high_po w=0.5 l=64.35
+xrrd2 rrd1 rrd2 VSS sky130_fd_pr__res_high_po w=0.5 l=64.35
+xrrd3 rrd2 rrd3 VSS sky130_fd_pr__res_high_po w=0.5 l=64.35
+xrrd4 rrd3 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=64.35
 
 * Output pair
 xp1a detect t VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ four fingers, 35 um2 for about 1 mV of sigma(Vth)

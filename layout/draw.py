@@ -321,8 +321,9 @@ def mim(top, bottom, side):
     return build
 
 
-def pocket(inner, ring_net):
-    """An isolated p-well over deep n-well around one device, the ring tapped to ring_net."""
+def pocket(inner, ring_net, guard_net=None):
+    """An isolated p-well over deep n-well around one device, the ring tapped to ring_net.
+    With guard_net, a closed p+ ring in the substrate round the n-well ring, tapped to guard_net."""
     def build(lay, left, base):
         margin = 3.0
         dev = inner(lay, left + margin + 2.03, base + margin + 2.03)
@@ -348,9 +349,43 @@ def pocket(inner, ring_net):
             lay.cut("mcon", x, ty, 0.17)
         lay.rect("met1", outer[0] + 0.5, ty - 0.13, outer[2] - 0.5, ty + 0.13)
         dev.pin(ring_net, outer[0] + 0.8, ty, "up")
+        if guard_net is not None:
+            guard(lay, dev, outer, guard_net)
         dev.box = (left, base, outer[2] + margin, outer[3] + margin)
         return dev
     return build
+
+
+def guard(lay, dev, outer, net):
+    """A closed p+ tap ring 0.6 um outside the n-well edge, contacted on every side."""
+    inset = 0.6 + COLUMN / 2
+    x0, y0, x1, y1 = outer[0] - inset, outer[1] - inset, outer[2] + inset, outer[3] + inset
+    half = COLUMN / 2
+
+    # Horizontal sides
+    for y in (y0, y1):
+        lay.rect("tap", x0 - half, y - half, x1 + half, y + half)
+        lay.rect("psdm", x0 - half - 0.125, y - half - 0.125, x1 + half + 0.125, y + half + 0.125)
+        licons = stack(x0 + 0.2, x1 - 0.2, 0.17, 0.17)
+        for x in licons:
+            lay.cut("licon", x, y, 0.17)
+        for x in stack(licons[0], licons[-1], 0.17, 0.19):
+            lay.cut("mcon", x, y, 0.17)
+        lay.rect("li", x0 - 0.085, y - 0.085, x1 + 0.085, y + 0.085)
+        lay.rect("met1", x0 - 0.13, y - 0.13, x1 + 0.13, y + 0.13)
+
+    # Vertical sides
+    for x in (x0, x1):
+        lay.rect("tap", x - half, y0 - half, x + half, y1 + half)
+        lay.rect("psdm", x - half - 0.125, y0 - half - 0.125, x + half + 0.125, y1 + half + 0.125)
+        licons = stack(y0 + 0.4, y1 - 0.4, 0.17, 0.17)
+        for y in licons:
+            lay.cut("licon", x, y, 0.17)
+        for y in stack(licons[0], licons[-1], 0.17, 0.19):
+            lay.cut("mcon", x, y, 0.17)
+        lay.rect("li", x - 0.085, y0 - 0.085, x + 0.085, y1 + 0.085)
+        lay.rect("met1", x - 0.13, y0 - 0.13, x + 0.13, y1 + 0.13)
+    dev.pin(net, x0 + 0.8, y0, "down")
 
 
 # Placement and routing
@@ -533,7 +568,7 @@ def pb_det():
         return chain([nets[0]] + [None] * (count - 1) + [nets[1]], [length] * count, prefix)
 
     copies = []
-    for index, (net, source) in enumerate([("b", "sb1"), ("b", "sb2"), ("pref", "sr"), ("nref", "sn"),
+    for index, (net, source) in enumerate([("b", "sb1"), ("b", "sb2"), ("fb", "sr"), ("nref", "sn"),
                                            ("b", "sb3"), ("b", "sb4")]):
         copies.append(fet("p", net, "pref", source, "VDD", 8, 1))
     degeneration = []
@@ -543,7 +578,7 @@ def pb_det():
               + chain_of(("snc", "VSS"), 4, 61.735, "snc")
               + chain(["hdr", None, None, None, "detect", None, None, None, "ftr"], [76.8] * 8, "load"))
     dividers = (chain(["a"] + [None] * 19 + ["t"] + [None] * 27 + ["c"], [61.76] * 20 + [60.91] * 28, "k")
-                + chain(["b", None, None, None, "t2", None, None, None, "VSS"], [61.05] * 4 + [63.9] * 4, "r"))
+                + chain(["b", None, None, None, "t2", None, None, None, "VSS"], [60.55] * 4 + [64.35] * 4, "r"))
 
     def matched(kind, drain, gate, source, body, fingers, w, l):
         """Fingers of one device with a dummy at each end, shorted to the source."""
@@ -553,7 +588,9 @@ def pb_det():
     rows = [
         # Degenerated reference copies between dummies, and the power-down switches
         [dummy("p", "VDD", 8, 1), *copies, dummy("p", "VDD", 8, 1),
+         fet("n", "fb", "nbias", "VSS", "VSS", 1, 1),
          fet("n", "pref", "nbias", "VSS", "VSS", 1, 1),
+         fet("n", "VDD", "fb", "pref", "VSS", 4, 1),
          fet("p", "pref", "en", "VDD", "VDD", 0.42, 0.15),
          fet("n", "nref", "en_b", "VSS", "VSS", 0.42, 0.15),
          fet("p", "t", "en", "VDD", "VDD", 0.42, 0.15),
@@ -565,11 +602,11 @@ def pb_det():
          fet("n", "nref", "nref", "snr", "VSS", 4, 1),
          fet("n", "c", "nref", "snc", "VSS", 4, 1),
          dummy("n", "VSS", 4, 1),
-         pocket(fet("n", "VDD", "VDD", "a", "a", 25, 0.25, nf=5), "VDD"),
+         pocket(fet("n", "VDD", "VDD", "a", "a", 25, 0.25, nf=5), "VDD", "VSS"),
          matched("p", "c", "c", "a", "a", 4, 25, 0.35),
          matched("p", "detect", "t", "VDD", "VDD", 4, 25, 0.35),
          matched("p", "VSS", "VSS", "b", "b", 16, 25, 0.35),
-         pocket(matched("n", "detect", "t2", "VSS", "pw", 12, 20, 1), "VDD")],
+         pocket(matched("n", "detect", "t2", "VSS", "pw", 12, 20, 1), "VDD", "VSS")],
         [resistors(dividers, 0.5)],
         [resistors(narrow, 0.35)],
     ]
