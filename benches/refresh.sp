@@ -19,6 +19,12 @@ xarray vdda 0 vpw pb_array
 cwell vpw 0 50p
 .ic v(vpw)=0
 
+* Disturbance of the held well, 2 uA for 1 us with 10 ns edges
+* The pulse draws charge out of the well (about 40 mV on its 50 pF and the array), so that the
+* refresh has to restore it. It pulls down because at fs the well is held at VLIM, where a push up
+* would break the 0.40 V peak limit through the testbench alone. At sf it takes the well below 0 V.
+idisturb vpw 0 pwl(0 0 13.5u 0 13.51u 2u 14.51u 2u 14.52u 0)
+
 .control
 set num_threads=1
 save v(vdd) v(vpw) v(en) v(xdut.xcore.detect) v(xdut.xcore.bias_ok)

@@ -79,12 +79,8 @@ def wake_figures(time, vpw, en, detect, bias_ok, vdd):
     if not is_high(bias, vdd):
         return {"bias_ok_v": bias}
 
-    # time from the EN midpoint to the last excursion outside the band
-    start = measure.crossing_time(time, en, vdd / 2, "rise")
-    settle = measure.settle_time(time, vpw, start, WAKE_BAND_V)
     well, sense, ripple, rail, in_control = settled_state(time, vpw, detect, vdd)
-    return {
-        "wake_us": settle / US,
+    figures = {
         "vpw_v": well,
         "vpw_peak_v": float(vpw.max()),
         "detect_v": sense,
@@ -93,6 +89,12 @@ def wake_figures(time, vpw, en, detect, bias_ok, vdd):
         "rail_ok": rail,
         "in_control": in_control,
     }
+
+    # time from the EN midpoint to the last excursion outside the band, for a loop in control only
+    if in_control:
+        start = measure.crossing_time(time, en, vdd / 2, "rise")
+        figures["wake_us"] = measure.settle_time(time, vpw, start, WAKE_BAND_V) / US
+    return figures
 
 
 def balance_figures(pws, detect, ref, vlim, bias_ok, vdd):
@@ -207,19 +209,27 @@ def hold_figures(time, vpw, en, bias_ok, vdd):
     return figures
 
 
-def refresh_figures(time, vpw, en, bias_ok, vdd):
+def refresh_figures(time, vpw, en, detect, bias_ok, vdd):
     rise, fall = enable_edges(time, en, vdd)
     again = measure.crossing_time(time, en, vdd / 2, "rise", after=fall)
     before = measure.value_at(time, bias_ok, fall - HOLD_LEAD_S)
     if not (is_high(before, vdd) and is_high(bias_ok[-1], vdd)):
         return {"bias_ok_v": min(before, float(bias_ok[-1]))}
 
+    # disturbance over the hold, and the dip once EN rises again
+    settled = measure.value_at(time, vpw, fall - HOLD_LEAD_S)
     held = measure.value_at(time, vpw, again - HOLD_LEAD_S)
     after = time >= again
     dip = max(0.0, held - float(vpw[after].min()))
-    return {"held_v": held, "dip_mv": dip * 1e3,
-            "refresh_us": measure.settle_time(time, vpw, again, WAKE_BAND_V) / US,
-            "vpw_peak_v": float(vpw.max())}
+    well, _, _, _, in_control = settled_state(time, vpw, detect, vdd)
+    figures = {"settled_v": settled, "held_v": held, "disturb_mv": (settled - held) * 1e3,
+               "dip_mv": dip * 1e3, "vpw_peak_v": float(vpw.max()), "vpw_v": well,
+               "in_control": in_control}
+
+    # a refresh counts only if it brings the well back to where it was settled
+    if in_control and abs(well - settled) <= WAKE_BAND_V:
+        figures["refresh_us"] = measure.settle_time(time, vpw, again, WAKE_BAND_V) / US
+    return figures
 
 
 def supply_figures(time, current, en, bias_ok, vdd):
@@ -298,7 +308,8 @@ def hold(folder):
 def refresh(folder):
     plot = _read(folder, "refresh")
     return refresh_figures(plot.axis, plot.trace("v(vpw)").real, plot.trace("v(en)").real,
-                           plot.trace("v(xdut.xcore.bias_ok)").real, _supply(plot))
+                           plot.trace("v(xdut.xcore.detect)").real, plot.trace("v(xdut.xcore.bias_ok)").real,
+                           _supply(plot))
 
 
 def supply(folder):

@@ -70,6 +70,62 @@ def test_wake_time_runs_from_the_en_midpoint_to_the_5mv_band():
 def test_wake_out_of_regulation_is_not_in_control():
     found = figures.wake_figures(*wake_waves(detect_error=30e-3), VDD)
     assert found["rail_ok"] == 1 and found["in_control"] == 0
+    assert "wake_us" not in found
+
+
+def test_wake_of_a_well_that_never_left_the_rail_prints_no_time():
+    # the switch never closed, so the well stays at the detector's kick with DETECT high
+    found = figures.wake_figures(*wake_waves(final=3.8e-3, detect_error=100e-3), VDD)
+    assert found["rail_ok"] == 0 and found["in_control"] == 0
+    assert "wake_us" not in found
+
+
+def overshoot_waves():
+    # the well rises to 0.23 V at 2.5 us and falls back to 0.2 V at 3 us
+    time, _, en, detect, bias_ok = wake_waves()
+    vpw = np.interp(time, [0, 1.5 * US, 2.5 * US, 3.0 * US, time[-1]], [0, 0, 0.23, WELL, WELL])
+    return time, vpw, en, detect, bias_ok
+
+
+def test_wake_peak_is_the_overshoot_not_the_final_well():
+    found = figures.wake_figures(*overshoot_waves(), VDD)
+    print(f"vpw_peak_v {found['vpw_peak_v']:.4f}, vpw_v {found['vpw_v']:.4f}")
+    assert found["vpw_peak_v"] == pytest.approx(0.23, abs=1e-6)
+    assert found["vpw_v"] == pytest.approx(WELL, abs=1e-6)
+
+
+def test_wake_time_ends_where_the_overshoot_reenters_the_band():
+    # the falling edge reaches 0.205 V at 2.5 + 0.5 x 25 / 30 us; EN's 1 ns edge lies between two
+    # 5 ns samples, so its midpoint reads 1.0025 us
+    found = figures.wake_figures(*overshoot_waves(), VDD)
+    expected = 2.5 + 0.5 * 25 / 30 - 1.0025
+    assert found["wake_us"] == pytest.approx(expected, abs=1e-4)
+
+
+def rippled_waves(ripple_v, end_us=0.0):
+    # a square ripple of the given peak to peak that stops end_us before the run ends
+    time, vpw, en, detect, bias_ok = wake_waves()
+    square = 0.5 * ripple_v * np.sign(np.sin(2 * math.pi * time / (0.2 * US)))
+    late = time >= 15 * US
+    if end_us:
+        late &= time <= time[-1] - end_us * US
+    return time, np.where(late, vpw + square, vpw), en, detect, bias_ok
+
+
+@pytest.mark.parametrize("ripple_mv, expected", [(0.8, 1), (1.2, 0), (3.0, 0)])
+def test_in_control_needs_ripple_under_1mv(ripple_mv, expected):
+    found = figures.wake_figures(*rippled_waves(ripple_mv * 1e-3), VDD)
+    print(f"ripple {found['ripple_mv']:.3f} mV, in_control {found['in_control']}")
+    assert found["ripple_mv"] == pytest.approx(ripple_mv, rel=1e-3)
+    assert found["in_control"] == expected
+
+
+def test_ripple_is_taken_over_the_last_2us_only():
+    # 3 mV of ripple that ends 2.5 us before the end is outside the window, and 1.5 us before it is inside
+    early = figures.wake_figures(*rippled_waves(3e-3, end_us=2.5), VDD)
+    assert early["in_control"] == 1 and early["ripple_mv"] < 0.1
+    late = figures.wake_figures(*rippled_waves(3e-3, end_us=1.5), VDD)
+    assert late["in_control"] == 0
 
 
 def test_wake_railed_high_with_detect_above_is_in_control():
@@ -196,6 +252,13 @@ def test_startup_current_that_arrives_before_the_crossing_gives_zero():
     assert found["t90_us"] == 0.0
 
 
+def test_startup_peak_is_the_overshoot_not_the_final_well():
+    time, vdd, current, _ = startup_waves()
+    vpw = np.interp(time, [0, 8 * US, 11 * US, 13 * US, time[-1]], [0, 0, 0.42, 0.39, 0.39])
+    found = figures.startup_figures(time, vdd, current, vpw)
+    assert found["vpw_peak_v"] == pytest.approx(0.42, abs=1e-6)
+
+
 def test_startup_with_a_weak_or_reversed_current_prints_no_t90():
     weak = figures.startup_figures(*startup_waves(final=4e-6))
     reversed_current = figures.startup_figures(*startup_waves(final=-10e-6))
@@ -238,29 +301,79 @@ def test_hold_with_a_dead_bias_prints_no_droop():
 
 # refresh
 
-def refresh_waves(dip=10e-3, bias_high=True):
+SETTLED = 0.2
+DISTURB = 40e-3
+RECOVER_TAU = 0.3 * US
+
+
+def refresh_waves(dip=10e-3, final=SETTLED, detect_error=2e-3, bias_high=True, overshoot=0.0):
+    # wake to 0.2 V, 40 mV drawn out of the held well from 13.5 to 14.5 us, refresh from 17 us
     time = timeline(27)
     en = pulse(time, 1.0, 12.0) + edge(time, 17.0)
-    vpw = np.full_like(time, 0.199)
+    vpw = np.where(time >= 1.5 * US, SETTLED * (1 - np.exp(-(time - 1.5 * US) / TAU)), 0.0)
+    vpw -= DISTURB * np.clip((time - 13.5 * US) / US, 0.0, 1.0)
+    held = SETTLED - DISTURB
+    low = held - dip
+    falling = (time >= 17 * US) & (time < 17.2 * US)
+    vpw[falling] = held - dip * (time[falling] - 17 * US) / (0.2 * US)
     recover = time >= 17.2 * US
-    falling = (time >= 17 * US) & ~recover
-    vpw[falling] = 0.199 - dip * (time[falling] - 17 * US) / (0.2 * US)
-    vpw[recover] = 0.2 - (0.2 - (0.199 - dip)) * np.exp(-(time[recover] - 17.2 * US) / (0.3 * US))
+    elapsed = time[recover] - 17.2 * US
+    vpw[recover] = final - (final - low) * np.exp(-elapsed / RECOVER_TAU)
+    vpw[recover] += overshoot * elapsed / RECOVER_TAU * np.exp(1 - elapsed / RECOVER_TAU)
+    detect = np.full_like(time, VDD / 2 + detect_error)
     bias_ok = pulse(time, 1.2, 12.05) + edge(time, 17.1) if bias_high else np.zeros_like(time)
-    return time, vpw, en, bias_ok
+    return time, vpw, en, detect, bias_ok
 
 
 def test_refresh_dip_and_time_follow_the_second_rising_edge():
     found = figures.refresh_figures(*refresh_waves(), VDD)
-    expected = 0.2 + 0.3 * math.log(11.0 / 5.0)
-    assert found["held_v"] == pytest.approx(0.199, abs=1e-9)
+    low = SETTLED - DISTURB - 10e-3
+    expected = 0.2 + RECOVER_TAU / US * math.log((SETTLED - low) / 5e-3) - 0.0005
+    print(f"refresh_us {found['refresh_us']:.4f}, expected {expected:.4f}")
+    assert found["held_v"] == pytest.approx(SETTLED - DISTURB, abs=1e-6)
     assert found["dip_mv"] == pytest.approx(10.0, rel=1e-3)
     assert found["refresh_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_refresh_disturbance_runs_from_before_the_hold_to_before_the_refresh():
+    found = figures.refresh_figures(*refresh_waves(), VDD)
+    assert found["settled_v"] == pytest.approx(SETTLED, abs=1e-6)
+    assert found["disturb_mv"] == pytest.approx(40.0, abs=1e-3)
 
 
 def test_refresh_without_a_dip_gives_zero():
     found = figures.refresh_figures(*refresh_waves(dip=-1e-3), VDD)
     assert found["dip_mv"] == 0.0
+
+
+def test_refresh_peak_is_the_overshoot_not_the_final_well():
+    # the overshoot term peaks at 15 mV one time constant into the recovery
+    found = figures.refresh_figures(*refresh_waves(dip=0.0, overshoot=0.1), VDD)
+    elapsed = np.linspace(0, 10, 100001)
+    peak = np.max(SETTLED - DISTURB * np.exp(-elapsed) + 0.1 * elapsed * np.exp(1 - elapsed))
+    print(f"vpw_peak_v {found['vpw_peak_v']:.5f}, expected {peak:.5f}")
+    assert peak > SETTLED + 0.05
+    assert found["vpw_peak_v"] == pytest.approx(peak, abs=1e-4)
+    assert found["vpw_v"] == pytest.approx(SETTLED, abs=1e-6)
+
+
+def test_refresh_that_never_restores_the_well_prints_no_time():
+    # the switch stays open, so the well stays where the disturbance left it
+    found = figures.refresh_figures(*refresh_waves(dip=0.0, final=SETTLED - DISTURB), VDD)
+    assert found["in_control"] == 1
+    assert "refresh_us" not in found
+
+
+@pytest.mark.parametrize("offset_mv, printed", [(4.0, True), (-4.0, True), (6.0, False), (-6.0, False)])
+def test_refresh_time_needs_the_well_within_5mv_of_where_it_settled(offset_mv, printed):
+    found = figures.refresh_figures(*refresh_waves(final=SETTLED + offset_mv * 1e-3), VDD)
+    assert ("refresh_us" in found) == printed
+
+
+def test_refresh_time_needs_the_loop_in_control():
+    found = figures.refresh_figures(*refresh_waves(detect_error=30e-3), VDD)
+    assert found["in_control"] == 0
+    assert "refresh_us" not in found
 
 
 def test_refresh_with_a_dead_bias_prints_nothing_of_the_loop():
@@ -284,6 +397,24 @@ def test_supply_currents_keep_their_sign_and_window():
     reversed_current = figures.supply_figures(*supply_waves(active=-150e-6, idle=-4e-9), VDD)
     assert reversed_current["active_ua"] == pytest.approx(-150.0, rel=1e-6)
     assert reversed_current["pd_ua"] == pytest.approx(-0.004, rel=1e-3)
+
+
+def windowed_supply_waves():
+    # EN rises at 1 us and falls at 9 us, and only the two windows carry the answers
+    time = timeline(21)
+    en = pulse(time, 1.0, 9.0)
+    current = np.select(
+        [time < 1 * US, time < 6.9 * US, time < 9.1 * US, time < 18.9 * US, time < 20.1 * US],
+        [0.0, 300e-6, 150e-6, 40e-9, 4e-9], 400e-9)
+    bias_ok = pulse(time, 1.2, 9.05)
+    return time, current, en, bias_ok
+
+
+def test_supply_windows_sit_before_the_falling_edge_and_10us_after_it():
+    found = figures.supply_figures(*windowed_supply_waves(), VDD)
+    print(f"active {found['active_ua']:.3f} uA, power-down {found['pd_ua']:.5f} uA")
+    assert found["active_ua"] == pytest.approx(150.0, rel=1e-3)
+    assert found["pd_ua"] == pytest.approx(0.004, rel=1e-2)
 
 
 def test_supply_idle_current_needs_the_bias_stopped():
