@@ -36,6 +36,7 @@ LINEAR_LEAK_V = 10.0
 
 # The error is taken against at least 1 us, where the core's well barely moves
 ERROR_FLOOR_S = 1e-6
+SETTLED_WINDOW_S = 2e-6
 
 
 class ModelError(Exception):
@@ -47,6 +48,10 @@ class ModelError(Exception):
 def wake_error_pct(model_us, core_us):
     reference = max(core_us, ERROR_FLOOR_S / US)
     return 100.0 * (model_us - core_us) / reference
+
+
+def settled_error_mv(model_v, core_v):
+    return (model_v - core_v) * 1e3
 
 
 def detector_curve(pws, detect, ref):
@@ -515,6 +520,12 @@ def wake_us(folder, name, vdd, bias=None):
     return measure.settle_time(time, plot.trace("v(vpw)").real, start, WAKE_BAND_V) / US
 
 
+def settled_well(folder, name):
+    plot = read(folder, name)
+    time = plot.axis
+    return measure.mean_over(time, plot.trace("v(vpw)").real, time[-1] - SETTLED_WINDOW_S, time[-1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the loop model at this corner and compare its wake-up.")
     parser.parse_args(argv)
@@ -565,6 +576,7 @@ def main(argv=None):
         run_deck(folder, "core_wake", wake_deck(core, False))
         model = wake_us(folder, "model_wake", vdd)
         transistors = wake_us(folder, "core_wake", vdd, "v(xdut.xcore.bias_ok)")
+        settled = settled_error_mv(settled_well(folder, "model_wake"), settled_well(folder, "core_wake"))
     except (ModelError, fit.FitError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -574,7 +586,7 @@ def main(argv=None):
                     "unity_khz": fits[2]["unity_hz"] / 1e3, "slew_v_per_us": fits[4]["slew_v_per_us"],
                     "linear_v_per_us": fits[4]["linear_v_per_us"], "vlim_v": fits[1]["vlim"],
                     "wake_core_us": transistors, "wake_model_us": model,
-                    "wake_error_pct": wake_error_pct(model, transistors)})
+                    "wake_error_pct": wake_error_pct(model, transistors), "settled_error_mv": settled})
     figures.update({name: fits[1][name] for name in ("pws_v", "k_det") if name in fits[1]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -207,3 +207,177 @@ def test_transient_is_judged_at_its_end_not_its_start():
     model.require_bias(Trace("tran", [0.0, 0.5, 1.8]), "tran")
     with pytest.raises(model.ModelError):
         model.require_bias(Trace("tran", [1.8, 1.8, 0.0]), "tran")
+
+
+# Fit steps on synthetic block waveforms
+
+VDD = 1.8
+
+
+class Block:
+    def __init__(self, kind, axis, waves):
+        self.kind = kind
+        self.axis = np.asarray(axis)
+        self.waves = {name: np.asarray(wave) for name, wave in waves.items()}
+
+    def trace(self, name):
+        return self.waves[name].copy()
+
+    def value(self, name):
+        return self.waves[name][0].item()
+
+
+@pytest.fixture
+def blocks(monkeypatch):
+    # serve the fits from memory in place of raw files
+    served = {}
+    monkeypatch.setattr(model, "read", lambda folder, name, plot=None: served[name])
+    return served
+
+
+def transient(time, out, vpw=None):
+    running = np.full_like(time, VDD)
+    return Block("tran", time, {"v(out)": out, "v(vpw)": out if vpw is None else vpw,
+                                "v(bias_ok)": running, "v(vdd)": running})
+
+
+def edge(time, rise_us, fall_us=None):
+    high = np.clip((time - rise_us * US) / 1e-9, 0.0, 1.0)
+    if fall_us is not None:
+        high *= 1.0 - np.clip((time - fall_us * US) / 1e-9, 0.0, 1.0)
+    return VDD * high
+
+
+def test_sequence_times_kick_and_detector_start(blocks):
+    # EN at 1 us; bias_ok, run and the switch 0.15, 0.86 and 0.88 us later; all fall at 6 us
+    time = np.arange(0.0, 8 * US, 2e-9)
+    vpw = 5e-3 * np.clip((time - 1 * US) / US, 0.0, None)
+    detect = np.where(time < 1.15 * US, VDD / 2,
+                      VDD / 2 + 0.05 * (1 - np.exp(-(time - 1.15 * US) / (0.1 * US))))
+    blocks["sequence"] = Block("tran", time, {
+        "v(en)": edge(time, 1.0, 6.0), "v(bias_ok)": edge(time, 1.15, 6.1),
+        "v(run)": edge(time, 1.86, 6.2), "v(hold_g)": edge(time, 1.88, 6.0),
+        "v(vpw)": vpw, "v(detect)": detect})
+    found = model.fit_sequence("folder", VDD)
+    print(found)
+    assert found["t_bias"] == pytest.approx(0.15, abs=1e-3)
+    assert found["t_run"] == pytest.approx(0.86, abs=1e-3)
+    assert found["t_close"] == pytest.approx(0.88, abs=1e-3)
+
+    # the well 20 ns before run, on a ramp of 5 mV/us from EN, to within the 2 ns sampling
+    assert found["v_kick"] == pytest.approx(5e-3 * 0.84, abs=1e-5)
+
+    # DETECT has all but settled by the close, so the fitted pole is the one drawn
+    assert found["tau_det"] == pytest.approx(0.1e-6, rel=0.02)
+
+
+def test_sequence_with_a_detector_already_there_gets_the_floor(blocks):
+    time = np.arange(0.0, 8 * US, 2e-9)
+    blocks["sequence"] = Block("tran", time, {
+        "v(en)": edge(time, 1.0), "v(bias_ok)": edge(time, 1.15), "v(run)": edge(time, 1.86),
+        "v(hold_g)": edge(time, 1.88), "v(vpw)": np.zeros_like(time),
+        "v(detect)": np.full_like(time, VDD / 2 + 2e-3)})
+    assert model.fit_sequence("folder", VDD)["tau_det"] == pytest.approx(10e-9)
+
+
+# A clamp at 0.38 V with 1 mS, a 9 uA tail into 10 pF (0.9 V/us) and gm1 of 22.6 uS
+ITAIL = 9e-6
+SLEW = ITAIL / 10e-12
+GM1 = 2 * math.pi * 0.36e6 * 10e-12
+VCLAMP = 0.38
+G_LIM = 1e-3
+OVERSHOOT = 18e-3
+
+
+def clamp_level(step):
+    return VCLAMP + GM1 * step / G_LIM
+
+
+def slewing(time, level, slope, overshoot=0.0):
+    # OUT from 0.2 V at 0.5 us at a fixed slope up to its level plus the overshoot, then back
+    top = level + overshoot
+    reach = 0.5 * US + (top - 0.2) / slope
+    out = np.clip(0.2 + slope * (time - 0.5 * US), 0.2, top)
+    after = time > reach
+    out[after] = level + overshoot * np.exp(-(time[after] - reach) / (0.5 * US))
+    return out
+
+
+def steps(blocks, itail=ITAIL):
+    time = np.arange(0.0, 8 * US, 2e-9)
+    blocks["step_large"] = transient(time, slewing(time, clamp_level(0.6), itail / 10e-12, OVERSHOOT))
+    blocks["step_clamp"] = transient(time, slewing(time, clamp_level(0.2), itail / 10e-12))
+    blocks["step_linear"] = transient(time, slewing(time, 0.3, 0.3e6))
+    return model.fit_steps("folder", GM1)
+
+
+def test_step_fits_give_back_the_tail_and_the_clamp(blocks):
+    found = steps(blocks)
+    print(found)
+    assert found["slew_v_per_us"] == pytest.approx(0.9, rel=1e-3)
+    assert found["itail"] == pytest.approx(ITAIL, rel=1e-3)
+    assert found["linear_v_per_us"] == pytest.approx(0.3, rel=1e-3)
+    assert found["g_lim"] == pytest.approx(G_LIM, rel=1e-3)
+    assert found["vclamp"] == pytest.approx(VCLAMP, abs=1e-5)
+    assert found["tau_lim"] == pytest.approx(OVERSHOOT / SLEW + 1e-9, rel=1e-2)
+
+
+def test_step_fits_follow_a_doubled_tail(blocks):
+    found = steps(blocks, itail=2 * ITAIL)
+    assert found["itail"] == pytest.approx(2 * ITAIL, rel=1e-3)
+    assert found["tau_lim"] == pytest.approx(OVERSHOOT / (2 * SLEW) + 1e-9, rel=1e-2)
+
+
+def test_clamp_level_falling_with_the_step_fails(blocks):
+    time = np.arange(0.0, 8 * US, 2e-9)
+    blocks["step_large"] = transient(time, slewing(time, 0.37, SLEW))
+    blocks["step_clamp"] = transient(time, slewing(time, 0.39, SLEW))
+    blocks["step_linear"] = transient(time, slewing(time, 0.3, 0.3e6))
+    with pytest.raises(model.ModelError):
+        model.fit_steps("folder", GM1)
+
+
+def test_output_fit_returns_the_resistance_and_the_well_pole(blocks):
+    frequency = np.logspace(3, 9, 241)
+    impedance = 800.0 / (1 + 1j * frequency / 4e6)
+
+    # below the band a slow op-amp pole would bend the curve, and the fit must leave it out
+    impedance = impedance * np.where(frequency < 50e3, 3.0, 1.0)
+    blocks["output"] = Block("ac", frequency, {"v(vpw)": impedance})
+    found = model.fit_output("folder")
+    assert found["r_out"] == pytest.approx(800.0, rel=1e-3)
+    assert found["well_pole_hz"] == pytest.approx(4e6, rel=1e-3)
+
+
+def test_preset_fit_is_taken_on_out_minus_the_well_within_its_span(blocks):
+    error = np.round(np.arange(-0.3, 0.5 + 1e-9, 0.01), 6)
+
+    # OUT leads the 4 mV well by 14 mV plus 0.03 of the error, and saturates past 0.3 V
+    vpw = np.full_like(error, 0.004)
+    out = vpw + 0.014 + 0.03 * np.clip(error, -0.3, 0.3)
+    running = np.full_like(error, VDD)
+    blocks["preset"] = Block("dc", error, {"v(out)": out, "v(vpw)": vpw, "v(bias_ok)": running,
+                                           "v(vdd)": running})
+    found = model.fit_preset("folder")
+    assert found["v_preset"] == pytest.approx(0.014, abs=1e-6)
+    assert found["k_preset"] == pytest.approx(0.03, rel=1e-4)
+
+
+# Settled-well error
+
+def wake_record(final, excursion=0.0):
+    # well settles by 5 us, with an excursion to the given height from 20 to 21 us
+    time = np.arange(0.0, 25 * US, 5e-9)
+    vpw = final * (1 - np.exp(-np.clip(time - 1 * US, 0.0, None) / (0.5 * US)))
+    vpw = vpw + np.where((time > 20 * US) & (time < 21 * US), excursion, 0.0)
+    return Block("tran", time, {"v(vpw)": vpw})
+
+
+def test_settled_error_is_model_minus_core_over_the_last_2us(blocks):
+    blocks["model_wake"] = wake_record(0.212, excursion=0.05)
+    blocks["core_wake"] = wake_record(0.205)
+    model_v = model.settled_well("folder", "model_wake")
+    core_v = model.settled_well("folder", "core_wake")
+    assert model_v == pytest.approx(0.212, abs=1e-6)
+    assert model.settled_error_mv(model_v, core_v) == pytest.approx(7.0, abs=1e-3)
+    assert model.settled_error_mv(core_v, model_v) == pytest.approx(-7.0, abs=1e-3)
