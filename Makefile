@@ -88,10 +88,11 @@ plots: venv
 	$(PY) -m pulley.plots balance_temperature $(RUN) doc/balance_temperature.png
 	$(PY) -m pulley.plots loop_gain $(RUN) doc/loop_gain.png
 
-# Run the typical wake-up and plot it
-wake: venv
+# Run the typical wake-up with the drawn cells extracted, and plot it under build/
+wake: venv gds
 	signoff sim signoff/pulley_bias.toml wake --corner tt
-	MPLBACKEND=Agg $(PY) -m pulley.plots wake build/signoff/pulley_bias.sim.wake/spec/wake/tt doc/wake_tt.png
+	@mkdir -p build/plots
+	MPLBACKEND=Agg $(PY) -m pulley.plots wake build/signoff/pulley_bias.sim.wake/spec/wake/tt build/plots/wake_tt.png
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ def wake(folder, output):
     sense.set_xlabel("time (us)")
     sense.legend(loc="lower right")
     sense.grid(True, alpha=0.3)
-    figure.suptitle("Wake-up from EN at 1 us, tt, schematic")
+    figure.suptitle("Wake-up from EN at 1 us, tt, drawn cells extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=100)
     print(f"wrote {output}")

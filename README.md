@@ -90,6 +90,13 @@ The residual's 6 mV stretch row is missed at tt and ss_cold (6.6 and 7.1 mV). Th
 
 ## Use
 
+```
+make wake
+make test
+```
+
+`make wake` runs the typical wake-up and writes its plot to `build/plots/wake_tt.png`. It builds what it needs first (the Python environment and the drawn cells' GDS), so it works on a fresh clone. `make test` runs the unit tests and then sign-off on every configuration.
+
 You need ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with `venv`, and `signoff`, the project's sign-off command, which is installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
@@ -98,7 +105,7 @@ You need ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`)
 | `make layout-plots` | Writes `doc/layout_pb_ota.png`, `doc/layout_pb_det.png` and `doc/layout_pb_hold.png` from the GDS |
 | `make model` | Compiles `model/pulley_bias.va` with OpenVAF into `build/model/pulley_bias.osdi` |
 | `make plots` | Writes the datasheet's plots into `doc/` from the last `signoff run` |
-| `make wake` | Runs the tt wake-up, prints its figures and writes `doc/wake_tt.png` |
+| `make wake` | Draws the cells, runs the tt wake-up, prints its figures and writes `build/plots/wake_tt.png` |
 | `make test` | Runs pytest, draws the three cells, compiles the model, then runs `signoff run` on each configuration in `signoff/` |
 | `make tables` | Builds the gm/ID and inverter delay tables in `build/tables` |
 | `make budget` | Prints the residual error budget, the balance prediction and the simulated balance rows of the last `signoff run` |
