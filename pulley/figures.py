@@ -209,26 +209,38 @@ def hold_figures(time, vpw, en, bias_ok, vdd):
     return figures
 
 
-def refresh_figures(time, vpw, en, detect, bias_ok, vdd):
+def refresh_timing(time, vpw, en, bias_ok, vdd):
     rise, fall = enable_edges(time, en, vdd)
     again = measure.crossing_time(time, en, vdd / 2, "rise", after=fall)
     before = measure.value_at(time, bias_ok, fall - HOLD_LEAD_S)
     if not (is_high(before, vdd) and is_high(bias_ok[-1], vdd)):
         return {"bias_ok_v": min(before, float(bias_ok[-1]))}
 
-    # disturbance over the hold, and the dip once EN rises again
-    settled = measure.value_at(time, vpw, fall - HOLD_LEAD_S)
+    # dip below the held well once EN rises again, and the time to the final band
     held = measure.value_at(time, vpw, again - HOLD_LEAD_S)
     after = time >= again
     dip = max(0.0, held - float(vpw[after].min()))
+    return {"held_v": held, "dip_mv": dip * 1e3,
+            "refresh_us": measure.settle_time(time, vpw, again, WAKE_BAND_V) / US,
+            "vpw_peak_v": float(vpw.max())}
+
+
+def refresh_figures(time, vpw, en, detect, bias_ok, vdd):
+    figures = refresh_timing(time, vpw, en, bias_ok, vdd)
+    if "held_v" not in figures:
+        return figures
+    refresh = figures.pop("refresh_us")
+
+    # disturbance over the hold, from the settled well to the held one
+    rise, fall = enable_edges(time, en, vdd)
+    settled = measure.value_at(time, vpw, fall - HOLD_LEAD_S)
     well, _, _, _, in_control = settled_state(time, vpw, detect, vdd)
-    figures = {"settled_v": settled, "held_v": held, "disturb_mv": (settled - held) * 1e3,
-               "dip_mv": dip * 1e3, "vpw_peak_v": float(vpw.max()), "vpw_v": well,
-               "in_control": in_control}
+    figures.update({"settled_v": settled, "disturb_mv": (settled - figures["held_v"]) * 1e3,
+                    "vpw_v": well, "in_control": in_control})
 
     # a refresh counts only if it brings the well back to where it was settled
     if in_control and abs(well - settled) <= WAKE_BAND_V:
-        figures["refresh_us"] = measure.settle_time(time, vpw, again, WAKE_BAND_V) / US
+        figures["refresh_us"] = refresh
     return figures
 
 

@@ -235,7 +235,7 @@ def cycle_figures(time, vpw, en, vdd):
         end = later[0] - LEAD_S if later else time[-1]
         start = time[0] if number == 1 else (falls[number - 2] + rises[number - 1]) / 2
         keep = (time >= start) & (time <= end)
-        found = figures.refresh_figures(time[keep], vpw[keep], en[keep], en[keep], vdd)
+        found = figures.refresh_timing(time[keep], vpw[keep], en[keep], en[keep], vdd)
         if "held_v" not in found:
             raise RecordError(f"EN was not high long enough for the bias in cycle {number}")
         held = measure.value_at(time, vpw, fall - LEAD_S)
