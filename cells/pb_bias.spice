@@ -35,12 +35,31 @@ xmc5 sense ncasc mid5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64
 xp4 sense pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Iu from pbias
 xcs sense VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds sense low on a supply ramp
 
-* output inverters
-* the lvt pull-up makes okb follow VDD from 0.3 V, so bias_ok stays low on a ramp
+* supply detector
+* VDD trips vs at the drop of Iu on xr3 and xr4 plus one PMOS threshold. The drop is PTAT
+* and a ratio to r1, so it cancels the threshold's fall with temperature, and the trip point
+* moves only with the PMOS corner, 1.45 V at fs to 1.55 V at sf.
+* Without core current vs reads high, so bias_ok also waits for sense. After the start-up
+* kick the core runs above Iu for about 0.2 us, which holds vs low that much longer.
+xp7 vref pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Iu, as p1
+xr3 vref vrb VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ sets the trip point, 0.28 V at tt
+xr4 vrb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15 $ hysteresis, about 60 mV on a 0.1 V/us ramp
+xsh vrb vs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shorts xr4 while vs is high
+xmq vs vref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long L for a small corner shift
+xm7 mid7 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=1 as=3.13 ad=3.13 ps=22.18 pd=22.18 $ Iu sink, as m6
+xmc7 vs ngate mid7 VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58 $ low cascode, as mc6
+xv1n low vs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xv1p low vs VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* output gates, bias_ok = sense and not low
+* The lvt pull-up makes okb follow VDD from 0.3 V, so bias_ok stays low on a ramp. Sense settles
+* up to 80 mV below VDD, so the pull-up is long to keep its leakage near 10 nA at ff_hot.
 xi1n okb sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi1p okb sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xi1p okb sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xi2n bias_ok okb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xi2p bias_ok okb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi3n bias_ok low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xi2p okp okb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi3p bias_ok low okp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * start-up injector, on while okb is high and en is high
 xms1 pgate okb inj VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about 6 uA kick
@@ -65,6 +84,12 @@ cw_mid5 mid5 VSS 2f
 cw_mid6 mid6 VSS 2f
 cw_sense sense VSS 2f
 cw_okb okb VSS 2f
+cw_vref vref VSS 3f
+cw_vrb vrb VSS 1f
+cw_vs vs VSS 2f
+cw_mid7 mid7 VSS 2f
+cw_low low VSS 2f
+cw_okp okp VSS 1f
 cw_inj inj VSS 1f
 cw_pbias pbias VSS 5f
 cw_nbias nbias VSS 5f

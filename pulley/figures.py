@@ -164,7 +164,7 @@ def limloop_figures(frequency, gain, vpw, vlim, bias_ok, vdd):
     return figures
 
 
-def startup_figures(time, vdd, current, vpw):
+def startup_figures(time, vdd, current, vpw, bias_ok):
     supply = float(vdd[-1])
 
     # the crossing of the minimum supply, read from the ramp itself
@@ -175,6 +175,13 @@ def startup_figures(time, vdd, current, vpw):
     if final >= 0.5 * MIRROR_DESIGN_A:
         late = measure.last_time_below(time, current, 0.9 * final, crossing)
         figures["t90_us"] = max(0.0, late - crossing) / US
+
+    # supply at the first rise of bias_ok through half the final supply
+    try:
+        ready = measure.crossing_time(time, bias_ok, supply / 2, "rise")
+    except measure.NoCrossing:
+        return figures
+    figures["vdd_ok_v"] = measure.value_at(time, vdd, ready)
     return figures
 
 
@@ -286,7 +293,8 @@ def startup(folder):
 
     # the bench mirror's current leaves the sense source's positive node
     current = -plot.trace("i(vsense)").real
-    return startup_figures(plot.axis, plot.trace("v(vdd)").real, current, plot.trace("v(vpw)").real)
+    return startup_figures(plot.axis, plot.trace("v(vdd)").real, current, plot.trace("v(vpw)").real,
+                           plot.trace("v(xdut.xcore.bias_ok)").real)
 
 
 def hold(folder):
