@@ -171,12 +171,13 @@ def test_limit_loop_margin_needs_the_clamp_engaged():
 
 # start-up
 
-def startup_waves(supply=1.8, final=10e-6, late_us=10.5):
+def startup_waves(supply=1.8, final=10e-6, late_us=10.5, ready_us=9.0):
     time = timeline(24)
     vdd = np.interp(time, [0, 1 * US, 11 * US, 24 * US], [0, 0, supply, supply])
     current = final * np.clip((time - late_us * US) / US, 0.0, 1.0)
     vpw = np.full_like(time, 0.2)
-    return time, vdd, current, vpw
+    bias_ok = vdd * (time >= ready_us * US)
+    return time, vdd, current, vpw, bias_ok
 
 
 def test_startup_t90_counts_from_the_ramp_crossing_1v62():
@@ -194,6 +195,27 @@ def test_startup_at_the_low_supply_crosses_at_the_end_of_the_ramp():
 def test_startup_current_that_arrives_before_the_crossing_gives_zero():
     found = figures.startup_figures(*startup_waves(late_us=5.0))
     assert found["t90_us"] == 0.0
+
+
+def test_startup_reads_the_supply_at_the_first_rise_of_bias_ok():
+    time, vdd, current, vpw, bias_ok = startup_waves()
+    # a bump below half the supply at 0.54 V, a first rise at 1.44 V, a drop and a second rise
+    bias_ok = np.where((time > 4 * US) & (time < 4.5 * US), 0.4, bias_ok)
+    bias_ok = np.where((time > 9.5 * US) & (time < 9.6 * US), 0.0, bias_ok)
+    found = figures.startup_figures(time, vdd, current, vpw, bias_ok)
+    print(f"vdd_ok_v {found['vdd_ok_v']:.4f}, expected 1.44")
+    assert found["vdd_ok_v"] == pytest.approx(1.44, abs=2e-3)
+
+
+def test_startup_at_the_low_supply_reads_the_ramp_not_the_final_level():
+    found = figures.startup_figures(*startup_waves(supply=1.62, late_us=11.5, ready_us=10.5))
+    # VDD reaches 1.539 V at 10.5 us on the way to 1.62 V
+    assert found["vdd_ok_v"] == pytest.approx(1.539, abs=2e-3)
+
+
+def test_startup_without_bias_ok_prints_no_supply_figure():
+    found = figures.startup_figures(*startup_waves(ready_us=30.0))
+    assert "vdd_ok_v" not in found and "t90_us" in found
 
 
 def test_startup_with_a_weak_or_reversed_current_prints_no_t90():
