@@ -12,6 +12,16 @@ xfeedp pfeed ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.
 xgatep pgate on pfeed VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiodep pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 1 uA
 xparkp pgate on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Start-up kick for the PMOS diode
+* One unit must pull the gates of every PMOS copy (about 2 pF) down by a volt, which takes a
+* microsecond at ss_cold. Until a two-unit copy of pgate overcomes a quarter-unit sink, kgate
+* sits low and xkick pulls pgate down; once pgate is at its level kgate goes to VDD and xkick
+* is off, with no crowbar left. kgate is parked low, ready for the next start.
+xksense kgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units
+xksink kgate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about a quarter unit
+xkick kdrain kgate pgate VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkon kdrain on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ opens the kick while parked, so xparkp meets no pull-down
+xkpark kgate on_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * Input stage
 xtfeed1 tgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 uA into the tail diode
@@ -38,29 +48,29 @@ xinn1 right inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=4
 xinn2 right inn src2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * Loads and their copies, two fingers a side, drawn A B B A
 * Both input drains sit on equal diodes, so the pair sees the same drain voltage on each side.
-xloadl1 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt keeps the input pair out of triode
-xloadl2 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xloadr1 right right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xloadr2 right right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopyl1 fold left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopyl2 fold left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopyr1 drive right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopyr2 drive right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xfold1 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ turns the left current round onto the Miller node
-xfold2 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xfoldcopy1 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xfoldcopy2 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xloadl1 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt keeps the input pair out of triode
+xloadl2 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xloadr1 right right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xloadr2 right right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcopyl1 fold left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcopyl2 fold left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcopyr1 drive right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcopyr2 drive right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfold1 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ turns the left current round onto the Miller node
+xfold2 fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xfoldcopy1 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xfoldcopy2 drive fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Bleeders keep both loads conducting when the pair is fully steered, so the limit stage's
 * steering current reaches the Miller node at once instead of first pulling the idle load's
 * gate down from near VDD.
-xbleedl left ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA each side
-xbleedr right ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbleedl left ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter unit each side
+xbleedr right ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Miller compensation
 * The Miller node is the sink's gate, which sits a threshold above VSS, so Cc holds it against
 * ground. The output device's gate hangs from VDD through its mirror and follows a fast supply
 * step, so the well keeps its charge when VDD moves.
-xcc drive miller sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF
+xcc drive miller sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5 $ 14 pF: slew 0.57 V/us, so the limit catches the ramp at fs
 xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=36 $ nulling resistor, about 8 kOhm
 xrzsw miller preset out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ shorts the nulling resistor during preset
 
@@ -87,24 +97,24 @@ xsfeed3 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 xsfeed4 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsplit split split VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ takes what the sink copy leaves
 xturn gate split VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xgdiode gate gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ one finger of the output device, 1:12
-xdrv1 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 12 fingers, weak inversion at 24 uA
-xdrv2 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv3 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv4 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv5 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv6 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv7 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv8 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv9 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv10 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv11 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdrv12 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xgdiode gate gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ one finger of the output device, 1:12
+xdrv1 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ 12 fingers, weak inversion at 24 uA
+xdrv2 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv3 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv4 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv5 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv6 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv7 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv8 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv9 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv10 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv11 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv12 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 * Floor of the Miller node
 * Source current tops out at 48 uA once the sink copy is off. Below that point the Miller node
 * would keep falling under the first stage and cost the limit stage a long recovery, so a
 * follower from a two-diode stack at an eighth of the copy's current holds it there.
-xflfeed vfloor pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
+xflfeed vfloor pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.25 uA
 xfltop vfloor vfloor flmid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sink fingers, so the floor tracks the sink's threshold
 xflbot flmid flmid VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xfloor VDD vfloor drive VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -126,34 +136,52 @@ xltail13 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=
 xltail14 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail15 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail16 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlout1 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 80 um2 against offset at the clamp
-xlout2 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlout3 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlout4 lsink sense ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlout1 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 80 um2 against offset at the clamp
+xlout2 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlout3 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlout4 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* Degeneration widens the limit's knee to about 60 mV, so the steering starts early enough for
+* the ramp to slow before OUT reaches VLIM, while the settled clamp, where the steering meets
+* the first stage's whole tail, stays at VLIM.
+xldega lsa ltail VSS sky130_fd_pr__res_high_po w=1.41 l=10.6 $ about 5 kOhm a side
+xldegb lsb ltail VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 xlsink1 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ diode matched to the clamp side's drain voltage
 xlsink2 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlsink3 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlsink4 lsink lsink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlref1 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlref2 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlref3 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlref4 clamp vlim ltail ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ dead zone, absorbs the first 6 uA
+xlref1 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref2 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref3 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlref4 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ dead zone, absorbs the first 5 uA
 xdead2 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdead3 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdead4 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdead5 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdead6 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xldiode1 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ clamp current into the steering mirror
-xldiode2 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xldiode3 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xldiode4 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlsteer1 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ takes clamp current from the right load, whose copy lifts the Miller node
-xlsteer2 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlsteer3 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlsteer4 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlsub1 tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two quarters from the tail's 1:4 bias, so the tail drops by twice the clamp current
-xlsub2 tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdead6 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xldiode1 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp current into the steering mirror; small, so the clamp node moves fast
+xldiode2 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlsteer1 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ takes clamp current from the right load, whose copy lifts the Miller node
+xlsteer2 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Shunt: a copy of the clamp current straight out of OUT, so the limit brakes the ramp at once,
+* without waiting for the first stage's currents to reverse. It idles with the clamp.
+xlshunt1 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sixteen fingers, eight times the clamp current
+xlshunt2 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt3 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt4 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt5 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt6 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt7 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt8 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt9 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt10 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt11 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt12 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt13 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt14 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt15 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlshunt16 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the clamp current from the tail's 1:4 bias, so the tail drops by twice the clamp current
 
 * Preset follower
 * While preset is asserted the Miller node is driven so that OUT follows the held well,

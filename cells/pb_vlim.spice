@@ -24,9 +24,6 @@ xq1 VSS VSS emit sky130_fd_pr__pnp_05v5_W3p40L3p40 $ diode, about 1.8 uA
 xr1 emit vlim VSS sky130_fd_pr__res_high_po w=1 l=770 $ zero slope at tt
 xr2 vlim VSS VSS sky130_fd_pr__res_high_po w=1 l=375 $ 0.39 V at tt
 
-* decoupling
-* The limit pair's gates couple its tail's swing into VLIM while the well climbs at fs.
-xcv vlim VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF
 
 * power-down clamp
 xpd vlim en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
