@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "model", "pulley_bias.osdi")
 
 # Design values the fit does not move
-MILLER_F = 10e-12
+MILLER_F = 14e-12
 WELL_LOAD_F = 50e-12
 
 # Block simulation set-up

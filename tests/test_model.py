@@ -139,7 +139,7 @@ def test_output_transconductance_excludes_the_switch():
 
 def test_first_stage_transconductance_from_the_unity_gain_frequency():
     values = model.parameters(fits(unity=0.36e6), 1.8)
-    assert values["gm1"] == pytest.approx(2 * math.pi * 0.36e6 * 10e-12)
+    assert values["gm1"] == pytest.approx(2 * math.pi * 0.36e6 * model.MILLER_F)
 
 
 def test_kick_charge_from_the_well_capacitance():
@@ -282,8 +282,8 @@ def test_sequence_with_a_detector_already_there_gets_the_floor(blocks):
 
 # A clamp at 0.38 V with 1 mS, a 9 uA tail into 10 pF (0.9 V/us) and gm1 of 22.6 uS
 ITAIL = 9e-6
-SLEW = ITAIL / 10e-12
-GM1 = 2 * math.pi * 0.36e6 * 10e-12
+SLEW = ITAIL / model.MILLER_F
+GM1 = 2 * math.pi * 0.36e6 * model.MILLER_F
 VCLAMP = 0.38
 G_LIM = 1e-3
 OVERSHOOT = 18e-3
@@ -305,8 +305,8 @@ def slewing(time, level, slope, overshoot=0.0):
 
 def steps(blocks, itail=ITAIL):
     time = np.arange(0.0, 8 * US, 2e-9)
-    blocks["step_large"] = transient(time, slewing(time, clamp_level(0.6), itail / 10e-12, OVERSHOOT))
-    blocks["step_clamp"] = transient(time, slewing(time, clamp_level(0.2), itail / 10e-12))
+    blocks["step_large"] = transient(time, slewing(time, clamp_level(0.6), itail / model.MILLER_F, OVERSHOOT))
+    blocks["step_clamp"] = transient(time, slewing(time, clamp_level(0.2), itail / model.MILLER_F))
     blocks["step_linear"] = transient(time, slewing(time, 0.3, 0.3e6))
     return model.fit_steps("folder", GM1)
 
