@@ -3,7 +3,7 @@
 
 * Local bias, 1:4 copies
 * Each diode runs at one unit of about 1 uA and every copy repeats the diode's own unit, so
-* the feeds cost 4 uA where the branches they set carry 4 to 16 times more.
+* the feeds cost 2 uA where the branches they set carry 4 to 14 times more.
 xfeedn nfeed pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one pbias unit
 xgaten nfeed on ngate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdioden ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ NMOS unit, 1 uA
@@ -37,7 +37,7 @@ xtail6 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.5
 xtail7 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtail8 tail tgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Degeneration, two segments each, drawn A B B A
-xdegp1 src1 dega VSS sky130_fd_pr__res_high_po w=1.41 l=55.135 $ 26 kOhm a side, Gm near 28 uS for a 0.43 MHz crossover
+xdegp1 src1 dega VSS sky130_fd_pr__res_high_po w=1.41 l=55.135 $ 26 kOhm a side, Gm near 28 uS for a 0.32 MHz crossover on 14 pF
 xdegp2 dega tail VSS sky130_fd_pr__res_high_po w=1.41 l=55.135 $ each half 1.2 um short of 55.75 for its extra head
 xdegn1 src2 degb VSS sky130_fd_pr__res_high_po w=1.41 l=55.135
 xdegn2 degb tail VSS sky130_fd_pr__res_high_po w=1.41 l=55.135
@@ -75,10 +75,11 @@ xrz miller out VSS sky130_fd_pr__res_high_po w=1.41 l=36 $ nulling resistor, abo
 xrzsw miller preset out VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ shorts the nulling resistor during preset
 
 * Output stage, class AB
-* The sink is driven straight from the Miller node. A 1:12 copy of the sink is taken from a
+* The sink is driven straight from the Miller node. A 1:13 copy of the sink is taken from a
 * 4 uA feed, and what is left drives the output device through its own mirror, so source and
-* sink sum to 48 uA: 24 uA each at rest, source up to 48 uA, sink unlimited, gm twice gm6.
-xsink1 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 12 fingers, weak inversion at 24 uA
+* sink share 26 uA at rest, source up to 52 uA, sink unlimited. The quiescent current is set
+* for a well pole above 3 MHz at ss_cold, where the PTAT bias is lowest.
+xsink1 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 13 fingers, weak inversion at 26 uA
 xsink2 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsink3 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsink4 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -90,15 +91,16 @@ xsink9 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.
 xsink10 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsink11 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsink12 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xsinkcopy split drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one finger of the sink, 1:12
+xsink13 out drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsinkcopy split drive VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one finger of the sink, 1:13
 xsfeed1 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 4 uA feed
 xsfeed2 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsfeed3 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsfeed4 split pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsplit split split VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ takes what the sink copy leaves
 xturn gate split VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xgdiode gate gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ one finger of the output device, 1:12
-xdrv1 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ 12 fingers, weak inversion at 24 uA
+xgdiode gate gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ one finger of the output device, 1:13
+xdrv1 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ 13 fingers, weak inversion at 26 uA
 xdrv2 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 xdrv3 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 xdrv4 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
@@ -110,17 +112,18 @@ xdrv9 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28
 xdrv10 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 xdrv11 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 xdrv12 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xdrv13 out gate VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
 * Floor of the Miller node
-* Source current tops out at 48 uA once the sink copy is off. Below that point the Miller node
+* Source current tops out at 52 uA once the sink copy is off. Below that point the Miller node
 * would keep falling under the first stage and cost the limit stage a long recovery, so a
-* follower from a two-diode stack at an eighth of the copy's current holds it there.
-xflfeed vfloor pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.25 uA
+* follower from a two-diode stack at half a unit holds it there.
+xflfeed vfloor pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.5 uA
 xfltop vfloor vfloor flmid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sink fingers, so the floor tracks the sink's threshold
 xflbot flmid flmid VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xfloor VDD vfloor drive VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Limit stage
-xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 16 uA tail, twice the first stage's
+xltail1 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 14 uA tail
 xltail2 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail3 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail4 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -134,8 +137,6 @@ xltail11 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=
 xltail12 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail13 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xltail14 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xltail15 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xltail16 ltail pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlout1 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 80 um2 against offset at the clamp
 xlout2 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xlout3 lsink sense lsa ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
@@ -153,12 +154,11 @@ xlref1 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 p
 xlref2 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xlref3 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xlref4 clamp vlim lsb ltail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ dead zone, absorbs the first 5 uA
+xdead1 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ dead zone, absorbs the first 4.2 uA, so the clamp settles just under VLIM at fs
 xdead2 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdead3 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdead4 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdead5 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdead6 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdead5 clamp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xldiode1 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clamp current into the steering mirror; small, so the clamp node moves fast
 xldiode2 clamp clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlsteer1 right clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ takes clamp current from the right load, whose copy lifts the Miller node
