@@ -40,6 +40,12 @@ ACTIVE_WINDOW_S = 2e-6
 POWERDOWN_AFTER_S = 10e-6
 POWERDOWN_WINDOW_S = 1e-6
 
+# Supply step
+STEP_MIN_V = 50e-3
+STEP_START_V = 1e-3
+STEP_LEAD_S = 10e-9
+STEP_AFTER_S = 4e-6
+
 
 class FigureError(Exception):
     pass
@@ -59,8 +65,8 @@ def rail_ok(vpw, detect, vdd):
     return 0
 
 
-def settled_state(time, vpw, detect, vdd):
-    end = time[-1]
+def settled_state(time, vpw, detect, vdd, end=None):
+    end = time[-1] if end is None else end
     start = end - CONTROL_WINDOW_S
     ripple = measure.peak_to_peak(time, vpw, start, end)
     well = measure.mean_over(time, vpw, start, end)
@@ -268,6 +274,44 @@ def supply_figures(time, current, en, bias_ok, vdd):
     return figures
 
 
+def supply_edges(time, supply):
+    # where the supply leaves its first level, and the midpoint of its recovery
+    before, low = float(supply[0]), float(supply.min())
+    if before - low < STEP_MIN_V:
+        raise FigureError(f"the supply falls {(before - low) * 1e3:.3g} mV, too little for a step")
+    start = measure.crossing_time(time, supply, before - STEP_START_V, "fall")
+    try:
+        rise = measure.crossing_time(time, supply, (before + low) / 2, "rise", after=start)
+    except measure.NoCrossing:
+        raise FigureError("the supply never recovers from the step") from None
+    return before, start, rise
+
+
+def supply_step_figures(time, vpw, supply, detect, bias_ok):
+    vdd, start, rise = supply_edges(time, supply)
+    if time[-1] - rise < STEP_AFTER_S:
+        raise FigureError("the run ends too soon after the supply recovers")
+    ready = start - STEP_LEAD_S
+    bias = measure.value_at(time, bias_ok, ready)
+    if not is_high(bias, vdd):
+        return {"bias_ok_v": bias}
+
+    # settled well over the window that ends just before the falling edge
+    well, sense, ripple, rail, in_control = settled_state(time, vpw, detect, vdd, end=ready)
+    figures = {"vpw_v": well, "detect_error_mv": (sense - vdd / 2) * 1e3,
+               "ripple_mv": ripple * 1e3, "in_control": in_control}
+    if not in_control:
+        return figures
+
+    # largest rise and fall from the settled well, to the end of the run
+    moved = vpw[time >= ready] - well
+    high, low = float(moved.max()), float(moved.min())
+    larger = high if abs(high) >= abs(low) else low
+    figures.update({"vpw_step_mv": larger * 1e3, "vpw_step_high_mv": high * 1e3,
+                    "vpw_step_low_mv": low * 1e3})
+    return figures
+
+
 # Raw-file readers
 
 def _read(folder, name):
@@ -341,8 +385,16 @@ def supply(folder):
                           plot.trace("v(xdut.xcore.bias_ok)").real, _supply(plot))
 
 
+def supply_step(folder):
+    plot = _read(folder, "supply_step")
+    return supply_step_figures(plot.axis, plot.trace("v(vpw)").real, plot.trace("v(vdd)").real,
+                               plot.trace("v(xdut.xcore.detect)").real,
+                               plot.trace("v(xdut.xcore.bias_ok)").real)
+
+
 BENCHES = {"wake": wake, "balance": balance, "loop": loop, "limloop": limloop,
-           "startup": startup, "hold": hold, "refresh": refresh, "supply": supply}
+           "startup": startup, "hold": hold, "refresh": refresh, "supply": supply,
+           "supply_step": supply_step}
 
 
 def main(argv=None):

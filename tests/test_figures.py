@@ -449,3 +449,151 @@ def test_supply_run_too_short_for_power_down_fails():
     short = time < 15 * US
     with pytest.raises(figures.FigureError):
         figures.supply_figures(time[short], current[short], en[short], bias_ok[short], VDD)
+
+
+# supply step
+
+STEP_DROP = 0.18
+DIP_AT, RECOVERY_AT = 12.2, 14.3
+
+
+def step_supply(time, stop_us=14.01):
+    # 0.18 V down from 12 us with 10 ns edges, back from stop_us
+    times = [0, 12 * US, 12.01 * US, stop_us * US, (stop_us + 0.01) * US, time[-1]]
+    return np.interp(time, times, [VDD, VDD, VDD - STEP_DROP, VDD - STEP_DROP, VDD, VDD])
+
+
+def bump(time, at_us, height_v, half_width_us=0.2):
+    return height_v * np.clip(1 - np.abs(time - at_us * US) / (half_width_us * US), 0.0, None)
+
+
+def step_waves(bumps=((DIP_AT, -12e-3), (RECOVERY_AT, 7e-3)), stop_us=18.5, detect_error=2e-3,
+               bias_high=True, after_v=0.0):
+    # wake from 0 V at 1.5 us, settled long before the step, then the bumps and a final shift
+    time = timeline(stop_us)
+    vpw = np.where(time >= 1.5 * US, WELL * (1 - np.exp(-(time - 1.5 * US) / TAU)), 0.0)
+    for at_us, height_v in bumps:
+        vpw += bump(time, at_us, height_v)
+    vpw += after_v * np.clip((time - 15 * US) / US, 0.0, 1.0)
+    supply = step_supply(time)
+    detect = np.full_like(time, VDD / 2 + detect_error)
+    bias_ok = edge(time, 1.2) if bias_high else np.zeros_like(time)
+    return time, vpw, supply, detect, bias_ok
+
+
+def test_supply_step_prints_the_larger_excursion_with_its_sign():
+    # the wake-up from 0 V lies before the step and does not count
+    found = figures.supply_step_figures(*step_waves())
+    print(f"vpw_step_mv {found['vpw_step_mv']:.4f}, high {found['vpw_step_high_mv']:.4f}, "
+          f"low {found['vpw_step_low_mv']:.4f}")
+    assert found["in_control"] == 1
+    assert found["vpw_v"] == pytest.approx(WELL, abs=1e-8)
+    assert found["vpw_step_mv"] == pytest.approx(-12.0, abs=1e-4)
+    assert found["vpw_step_high_mv"] == pytest.approx(7.0, abs=1e-4)
+    assert found["vpw_step_low_mv"] == pytest.approx(-12.0, abs=1e-4)
+
+
+def test_supply_step_larger_rise_wins_over_a_smaller_fall():
+    found = figures.supply_step_figures(*step_waves(bumps=((DIP_AT, -5e-3), (RECOVERY_AT, 15e-3))))
+    assert found["vpw_step_mv"] == pytest.approx(15.0, abs=1e-4)
+    assert found["vpw_step_high_mv"] == pytest.approx(15.0, abs=1e-4)
+    assert found["vpw_step_low_mv"] == pytest.approx(-5.0, abs=1e-4)
+
+
+def test_supply_step_keeps_a_fall_only_event_negative():
+    found = figures.supply_step_figures(*step_waves(bumps=((DIP_AT, -9e-3),)))
+    assert found["vpw_step_mv"] == pytest.approx(-9.0, abs=1e-4)
+    assert found["vpw_step_high_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_supply_step_keeps_a_rise_that_stays_below_the_reference_negative():
+    # the well sits 0.4 mV below its mean at the step and stays at least 1 mV below it afterwards
+    time, _, supply, detect, bias_ok = step_waves()
+    square = 0.4e-3 * np.sign(np.sin(2 * math.pi * time / (0.2 * US)))
+    vpw = np.where(time < 12 * US, WELL + np.where(time >= 8 * US, square, 0.0),
+                   WELL - 1e-3 - bump(time, DIP_AT, 9e-3))
+    found = figures.supply_step_figures(time, vpw, supply, detect, bias_ok)
+    print(f"high {found['vpw_step_high_mv']:.4f} mV, low {found['vpw_step_low_mv']:.4f} mV")
+    assert found["vpw_step_high_mv"] == pytest.approx(-0.4, abs=0.02)
+    assert found["vpw_step_low_mv"] == pytest.approx(-10.0, abs=0.02)
+    assert found["vpw_step_mv"] == pytest.approx(-10.0, abs=0.02)
+
+
+def test_supply_step_counts_an_excursion_after_the_recovery_edge():
+    # the supply is back at 14.015 us and the well peaks 2.5 us later
+    found = figures.supply_step_figures(*step_waves(bumps=((DIP_AT, -5e-3), (16.5, 9e-3))))
+    assert found["vpw_step_mv"] == pytest.approx(9.0, abs=1e-4)
+
+
+def test_supply_step_reference_is_the_well_before_the_step():
+    # the well ends 3 mV low, which a reference taken after the step would hide
+    found = figures.supply_step_figures(*step_waves(after_v=-3e-3))
+    assert found["vpw_v"] == pytest.approx(WELL, abs=1e-8)
+    assert found["vpw_step_low_mv"] == pytest.approx(-12.0, abs=1e-4)
+    assert found["vpw_step_high_mv"] == pytest.approx(7.0, abs=1e-4)
+
+
+def test_supply_step_reference_is_the_mean_not_the_last_sample():
+    # 0.8 mV of square ripple up to the step, so the last sample before it sits 0.4 mV above the mean
+    time, vpw, supply, detect, bias_ok = step_waves()
+    early = (time >= 8 * US) & (time < 12 * US)
+    square = 0.4e-3 * np.sign(np.sin(2 * math.pi * (time + 0.05 * US) / (0.2 * US)))
+    vpw = np.where(early, vpw + square, vpw)
+    found = figures.supply_step_figures(time, vpw, supply, detect, bias_ok)
+    print(f"vpw_v {found['vpw_v']:.6f}, ripple {found['ripple_mv']:.3f} mV")
+    assert found["in_control"] == 1
+    assert found["vpw_v"] == pytest.approx(WELL, abs=20e-6)
+    assert found["vpw_step_low_mv"] == pytest.approx(-12.0, abs=0.02)
+
+
+def test_supply_step_ignores_a_disturbance_long_before_the_step():
+    found = figures.supply_step_figures(*step_waves(bumps=((6.0, -30e-3), (DIP_AT, -12e-3))))
+    assert found["vpw_step_mv"] == pytest.approx(-12.0, abs=1e-4)
+
+
+def test_supply_step_edges_come_from_the_supply_trace():
+    # the supply is 1 mV down 10 ns x 1 / 180 after the edge begins
+    time, _, supply, _, _ = step_waves()
+    before, start, rise = figures.supply_edges(time, supply)
+    print(f"start {start / US:.6f} us, recovery {rise / US:.6f} us")
+    assert before == pytest.approx(VDD)
+    assert start == pytest.approx(12 * US + 10e-9 / 180, abs=1e-13)
+    assert rise == pytest.approx(14.015 * US, abs=1e-12)
+
+
+def test_supply_step_with_a_dead_bias_prints_no_excursion():
+    found = figures.supply_step_figures(*step_waves(bias_high=False))
+    assert set(found) == {"bias_ok_v"}
+
+
+def test_supply_step_of_a_dead_generator_prints_no_excursion():
+    # the well never leaves 0 V and DETECT idles at VDD/2, which alone would read as regulating
+    time, _, supply, _, _ = step_waves()
+    dead = figures.supply_step_figures(time, np.zeros_like(time), supply, supply / 2, np.zeros_like(time))
+    print(f"dead generator: {dead}")
+    assert set(dead) == {"bias_ok_v"}
+    assert dead["bias_ok_v"] == pytest.approx(0.0)
+
+
+def test_supply_step_out_of_control_prints_no_excursion():
+    found = figures.supply_step_figures(*step_waves(detect_error=30e-3))
+    assert found["in_control"] == 0
+    assert not any(name.startswith("vpw_step") for name in found)
+
+
+def test_supply_step_still_settling_before_the_step_prints_no_excursion():
+    # a disturbance inside the 2 us before the step leaves the well out of control
+    found = figures.supply_step_figures(*step_waves(bumps=((11.0, -5e-3), (DIP_AT, -12e-3))))
+    assert found["in_control"] == 0
+    assert "vpw_step_mv" not in found
+
+
+def test_supply_step_run_too_short_after_recovery_fails():
+    with pytest.raises(figures.FigureError):
+        figures.supply_step_figures(*step_waves(stop_us=17.5))
+
+
+def test_supply_step_without_a_step_fails():
+    time, vpw, _, detect, bias_ok = step_waves()
+    with pytest.raises(figures.FigureError):
+        figures.supply_step_figures(time, vpw, np.full_like(time, VDD), detect, bias_ok)
