@@ -87,54 +87,56 @@ xpxa c c a a sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.
 xpxb c c a a sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
 xpxc c c a a sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
 xpxd c c a a sky130_fd_pr__pfet_01v8 w=25 l=0.35 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xrka_1 a rka_1 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76 $ tap k = 0.420; each segment shortened for the heads of the split
-xrka_2 rka_1 rka_2 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_3 rka_2 rka_3 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_4 rka_3 rka_4 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_5 rka_4 rka_5 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_6 rka_5 rka_6 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_7 rka_6 rka_7 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_8 rka_7 rka_8 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_9 rka_8 rka_9 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_10 rka_9 rka_10 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_11 rka_10 rka_11 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_12 rka_11 rka_12 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_13 rka_12 rka_13 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_14 rka_13 rka_14 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_15 rka_14 rka_15 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_16 rka_15 rka_16 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_17 rka_16 rka_17 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_18 rka_17 rka_18 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_19 rka_18 rka_19 VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrka_20 rka_19 t VSS sky130_fd_pr__res_high_po w=0.5 l=61.76
-xrkb_1 t rkb_1 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_2 rkb_1 rkb_2 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_3 rkb_2 rkb_3 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_4 rkb_3 rkb_4 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_5 rkb_4 rkb_5 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_6 rkb_5 rkb_6 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_7 rkb_6 rkb_7 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_8 rkb_7 rkb_8 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_9 rkb_8 rkb_9 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_10 rkb_9 rkb_10 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_11 rkb_10 rkb_11 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_12 rkb_11 rkb_12 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_13 rkb_12 rkb_13 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_14 rkb_13 rkb_14 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_15 rkb_14 rkb_15 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_16 rkb_15 rkb_16 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_17 rkb_16 rkb_17 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_18 rkb_17 rkb_18 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_19 rkb_18 rkb_19 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_20 rkb_19 rkb_20 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_21 rkb_20 rkb_21 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_22 rkb_21 rkb_22 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_23 rkb_22 rkb_23 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_24 rkb_23 rkb_24 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_25 rkb_24 rkb_25 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_26 rkb_25 rkb_26 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_27 rkb_26 rkb_27 VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
-xrkb_28 rkb_27 c VSS sky130_fd_pr__res_high_po w=0.5 l=60.91
+* The k divider sits in an n-well on VDD, so its capacitance follows a supply step and P1's
+* drive does not tilt while the tap catches up.
+xrka_1 a rka_1 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76 $ tap k = 0.420; each segment shortened for the heads of the split
+xrka_2 rka_1 rka_2 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_3 rka_2 rka_3 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_4 rka_3 rka_4 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_5 rka_4 rka_5 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_6 rka_5 rka_6 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_7 rka_6 rka_7 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_8 rka_7 rka_8 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_9 rka_8 rka_9 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_10 rka_9 rka_10 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_11 rka_10 rka_11 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_12 rka_11 rka_12 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_13 rka_12 rka_13 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_14 rka_13 rka_14 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_15 rka_14 rka_15 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_16 rka_15 rka_16 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_17 rka_16 rka_17 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_18 rka_17 rka_18 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_19 rka_18 rka_19 VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrka_20 rka_19 t VDD sky130_fd_pr__res_high_po w=0.5 l=61.76
+xrkb_1 t rkb_1 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_2 rkb_1 rkb_2 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_3 rkb_2 rkb_3 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_4 rkb_3 rkb_4 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_5 rkb_4 rkb_5 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_6 rkb_5 rkb_6 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_7 rkb_6 rkb_7 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_8 rkb_7 rkb_8 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_9 rkb_8 rkb_9 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_10 rkb_9 rkb_10 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_11 rkb_10 rkb_11 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_12 rkb_11 rkb_12 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_13 rkb_12 rkb_13 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_14 rkb_13 rkb_14 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_15 rkb_14 rkb_15 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_16 rkb_15 rkb_16 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_17 rkb_16 rkb_17 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_18 rkb_17 rkb_18 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_19 rkb_18 rkb_19 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_20 rkb_19 rkb_20 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_21 rkb_20 rkb_21 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_22 rkb_21 rkb_22 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_23 rkb_22 rkb_23 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_24 rkb_23 rkb_24 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_25 rkb_24 rkb_25 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_26 rkb_25 rkb_26 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_27 rkb_26 rkb_27 VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
+xrkb_28 rkb_27 c VDD sky130_fd_pr__res_high_po w=0.5 l=60.91
 
 * P0 drop, own n-well tied to its source, and the N1 drive divider
 * The P0 branch is four times the Px branch at the same density. A quarter of the divider

@@ -356,6 +356,32 @@ def pocket(inner, ring_net, guard_net=None):
     return build
 
 
+def welled(inner, net):
+    """An n-well under one device, tapped to net along the top."""
+    def build(lay, left, base):
+        margin = 1.5
+        dev = inner(lay, left + margin, base + margin)
+        x0, y0, x1, y1 = dev.box
+        ty = y1 + 0.6
+        outer = (x0 - 0.4, y0 - 0.4, x1 + 0.4, ty + 0.6)
+        lay.rect("nwell", *outer)
+
+        # Tap along the top
+        lay.rect("tap", x0 + 0.5, ty - 0.145, x1 - 0.5, ty + 0.145)
+        lay.rect("nsdm", x0 + 0.375, ty - 0.27, x1 - 0.375, ty + 0.27)
+        licons = stack(x0 + 0.56, x1 - 0.56, 0.17, 0.17)
+        for x in licons:
+            lay.cut("licon", x, ty, 0.17)
+        lay.rect("li", licons[0] - 0.165, ty - 0.085, licons[-1] + 0.165, ty + 0.085)
+        for x in stack(licons[0], licons[-1], 0.17, 0.19):
+            lay.cut("mcon", x, ty, 0.17)
+        lay.rect("met1", x0 + 0.5, ty - 0.13, x1 - 0.5, ty + 0.13)
+        dev.pin(net, x0 + 0.8, ty, "up")
+        dev.box = (left, base, outer[2] + margin, outer[3] + margin)
+        return dev
+    return build
+
+
 def guard(lay, dev, outer, net):
     """A closed p+ tap ring 0.6 um outside the n-well edge, contacted on every side."""
     inset = 0.6 + COLUMN / 2
@@ -577,8 +603,8 @@ def pb_det():
     narrow = (degeneration + chain_of(("snr", "VSS"), 4, 61.735, "snr")
               + chain_of(("snc", "VSS"), 4, 61.735, "snc")
               + chain(["hdr", None, None, None, "detect", None, None, None, "ftr"], [76.8] * 8, "load"))
-    dividers = (chain(["a"] + [None] * 19 + ["t"] + [None] * 27 + ["c"], [61.76] * 20 + [60.91] * 28, "k")
-                + chain(["b", None, None, None, "t2", None, None, None, "VSS"], [60.55] * 4 + [64.35] * 4, "r"))
+    divider_k = chain(["a"] + [None] * 19 + ["t"] + [None] * 27 + ["c"], [61.76] * 20 + [60.91] * 28, "k")
+    divider_r = chain(["b", None, None, None, "t2", None, None, None, "VSS"], [60.55] * 4 + [64.35] * 4, "r")
 
     def matched(kind, drain, gate, source, body, fingers, w, l):
         """Fingers of one device with a dummy at each end, shorted to the source."""
@@ -607,7 +633,7 @@ def pb_det():
          matched("p", "detect", "t", "VDD", "VDD", 4, 25, 0.35),
          matched("p", "VSS", "VSS", "b", "b", 16, 25, 0.35),
          pocket(matched("n", "detect", "t2", "VSS", "pw", 12, 20, 1), "VDD", "VSS")],
-        [resistors(dividers, 0.5)],
+        [welled(resistors(divider_k, 0.5), "VDD"), resistors(divider_r, 0.5)],
         [resistors(narrow, 0.35)],
     ]
     ports = ["VDD", "VSS", "en", "en_b", "nbias", "pw", "detect"]
