@@ -17,6 +17,7 @@ DESIGN = {
     "tail_current": 8e-6,
     "pair_gm_id": 20.0,
     "mirror_gm_id": 7.8,
+    "fold_gm_id": 12.0,
     "pair_degeneration": 2.1,
     "mirror_degeneration": 0.0,
     "dc_gain_db": 72.0,
@@ -125,7 +126,8 @@ def series_leg(cell, prefix, folder=CELLS):
 def design_from_cells(design=None, folder=CELLS):
     design = dict(DESIGN if design is None else design)
     design["pair_w"], design["pair_l"] = fingers("pb_ota", "xinp", folder)
-    design["mirror_w"], design["mirror_l"] = fingers("pb_ota", "xmirror", folder)
+    design["mirror_w"], design["mirror_l"] = fingers("pb_ota", "xloadl", folder)
+    design["fold_w"], design["fold_l"] = fingers("pb_ota", "xfold", folder)
     design["divider_w"], design["divider_l"] = series_leg("pb_ref", "xru", folder)
     design["detector_nfet_w"], design["detector_nfet_l"] = fingers("pb_det", "xn1", folder)
     design["detector_pfet_w"], design["detector_pfet_l"] = fingers("pb_det", "xp1", folder)
@@ -246,6 +248,11 @@ def residual_budget(design=None, table_folder=None):
     mirror_sigma = math.sqrt(2) * design["pfet_avt"] * 1e-3 / math.sqrt(design["mirror_w"] * design["mirror_l"])
     terms.append(("Input pair offset", "random", 3 * pair_sigma))
     terms.append(("Mirror offset, input-referred", "random", 3 * mirror_sigma * mirror_gm_eff / pair_gm_eff))
+
+    # fold mirror that turns the left current onto the Miller node
+    fold_sigma = math.sqrt(2) * design["nfet_avt"] * 1e-3 / math.sqrt(design["fold_w"] * design["fold_l"])
+    fold_gm = design["fold_gm_id"] * design["tail_current"] / 2
+    terms.append(("Fold mirror offset, input-referred", "random", 3 * fold_sigma * fold_gm / pair_gm_eff))
 
     # divider legs of equal size
     leg_sigma = design["res_high_po_ar"] / 100 / math.sqrt(design["divider_w"] * design["divider_l"])

@@ -7,7 +7,7 @@ import pytest
 from pulley import budget
 
 # Fixed sizes for hand checks, apart from the design's own constants
-FIXED = dict(budget.DESIGN, pair_w=4.0, pair_l=4.0, mirror_w=8.0, mirror_l=4.0, pair_gm_id=10.5,
+FIXED = dict(budget.DESIGN, pair_w=4.0, pair_l=4.0, mirror_w=8.0, mirror_l=4.0, fold_w=4.0, fold_l=9.0, pair_gm_id=10.5,
              pair_degeneration=1.0, mirror_degeneration=1.0, dc_gain_db=80.0, divider_w=1.0,
              divider_l=620.0, detector_nfet_w=2.0, detector_nfet_l=1.0,
              detector_pfet_w=2.0, detector_pfet_l=1.0)
@@ -29,6 +29,17 @@ def test_pair_term_and_total_follow_root_sum_of_squares():
     random = math.sqrt(sum(value ** 2 for kind, value in terms.values() if kind == "random"))
     systematic = sum(value for kind, value in terms.values() if kind == "systematic")
     assert result["total"] == pytest.approx(random + systematic)
+
+
+def test_fold_term_matches_its_mismatch_by_hand():
+    result = budget.residual_budget(FIXED)
+    terms = {name: value for name, _, value in result["terms"]}
+    # the pair's gm is halved by its degeneration of 1.0 in FIXED
+    pair_gm = 10.5 * 8e-6 / 2 / (1 + 1.0)
+    fold_gm = 12.0 * 8e-6 / 2
+    expected = 3 * math.sqrt(2) * 3.36e-3 / 6.0 * fold_gm / pair_gm
+    print(f"fold term {terms['Fold mirror offset, input-referred'] * 1e3:.3f} mV, expected {expected * 1e3:.3f} mV")
+    assert terms["Fold mirror offset, input-referred"] == pytest.approx(expected, rel=1e-9)
 
 
 def test_pair_degeneration_raises_the_mirror_share():
@@ -93,7 +104,9 @@ def test_sf_skew_scales_with_the_delvto_geometry_terms():
 def test_sizes_are_read_from_the_cell_netlists(tmp_path):
     (tmp_path / "pb_ota.spice").write_text(
         "* pb_ota\nxinp d g s b sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=1 ad=1 ps=1 pd=1 $ pair\n"
-        "xmirror m m VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=7\n")
+        "xloadl1 m m VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=7\n"
+        "xfold1 f f VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6\nxfold2 f f VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6\n"
+        "xfoldcopy1 o f VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=9\n")
     (tmp_path / "pb_det.spice").write_text(
         "* pb_det\nxn1 d t2 VSS pw sky130_fd_pr__nfet_01v8 w=240 l=1\nxp1 d t VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35\n")
     (tmp_path / "pb_ref.spice").write_text(
@@ -101,6 +114,7 @@ def test_sizes_are_read_from_the_cell_netlists(tmp_path):
     design = budget.design_from_cells(folder=tmp_path)
     assert (design["pair_w"], design["pair_l"]) == (12.0, 3.0)
     assert (design["mirror_w"], design["mirror_l"]) == (5.0, 7.0)
+    assert (design["fold_w"], design["fold_l"]) == (6.0, 6.0)
     assert (design["divider_w"], design["divider_l"]) == (1.0, 150.0)
     assert (design["detector_nfet_w"], design["detector_nfet_l"]) == (240.0, 1.0)
     assert (design["detector_pfet_w"], design["detector_pfet_l"]) == (100.0, 0.35)
