@@ -145,3 +145,38 @@ Read margin spread of the well alone
 ------------------------------------
 
 The read static noise margin of the bench cell falls about 0.10 mV for every millivolt of forward well bias. At a fixed 0.2 V well the fs and sf corners sit 58 mV above and 69 mV below tt. Cancelling that would need a well near 0.7 V at fs and near -0.9 V at sf, while the range ends at VLIM and 0 V, so the spread ratio is 0.69 (``snm`` bench) against the stretch row's 0.5, and about 0.68 even with a perfect clamp over the full range (scratch well sweeps of the same bench cell). Most of the skew corners' spread comes from the PMOS moving the inverter's trip point, which the p-well cannot reach. The second loop on the PMOS n-well is the natural fix. No design change was made.
+
+Class-AB output stage
+---------------------
+
+The first class-AB cut compensated indirectly, through a common-gate device in the first stage, so that the output gate would follow VDD. The load range of 20 to 100 pF put the second pole, which scales with Cc over the first stage's own capacitance, against the common-gate device's gm over Cc. Every tail tried (2, 4, 5 and 8 uA) either rang at about 6 MHz with 4 dB of gain margin or cut the common-gate device off on a large step, which overshot the well to 0.62 to 0.69 V. The stage is now Miller-compensated onto the sink's gate, which sits a threshold above VSS, while the output device's gate hangs from VDD through its own mirror. The supply_step bench shows the output stage, bias and VLIM together moving the well by less than 5 mV.
+
+The local PMOS bias started in about a microsecond at ss_cold, because one 1 uA unit had to pull the gates of every PMOS copy, about 2 pF, down by a volt. The first stage's tail was not running when the preset began, the preset follower left OUT 0.26 V above the held well, and the well overshot to 0.337 V (``wake`` at ss_cold, schematic). A start-up kick, which is on only while a two-unit copy of pgate is weaker than a quarter-unit sink, brings the wake-up at ss_cold from 3.17 to 1.93 us with no overshoot.
+
+At fs the target lies above VLIM, the first stage is steered fully and the limit stage must reverse it. The well first overshot to 0.477 V in the wake-up. The delay was found in three places, each measured on the schematic at fs:
+
+- The idle load of the first stage sat near VDD, and its large gate area took about 80 ns to come back. Smaller loads brought the peak to 0.420 V, but smaller NMOS fold devices took the residual to 18.8 mV (3-sigma, 30 samples at tt), so the loads are W = 2 um, L = 8 um and the fold devices W = 4 um, L = 8 um (residual -2.1 to 8.9 mV).
+- The output device's gate, at L = 0.5 um, followed the mirror in about 30 ns. At L = 0.35 um with the same W/L the overshoot in the wake-up fell from 12 to 4 mV.
+- On the supply ramp and in the refresh, the ramp asked for more current than the source's cap, the Miller node fell below the sink's threshold and took 100 ns to return (startup peak 0.431 V, refresh peak 0.405 V). A follower at half a unit now holds the Miller node near the sink's threshold, and Cc of 14 pF slows the ramp to 0.57 V/us. The floor costs about 3.5 mV of systematic offset, because its follower passes a little current at rest.
+
+A shunt that copies eight times the clamp current straight out of OUT, and degeneration of the limit pair, start the braking before OUT reaches VLIM. The peaks at fs are now 0.383 V in the wake-up, 0.389 V on the supply ramp and 0.394 V in the refresh, with the clamp at 0.383 V (schematic, before the redraw).
+
+A 1.9 pF capacitor on VLIM, added against the limit pair's coupling, slowed VLIM's settling after each EN edge by about 0.2 us, so the run began with VLIM still 10 to 20 mV high. It was removed.
+
+The fitted well pole fell to 2816 kHz at ss_cold, where the PTAT bias runs the output stage at about 55 % of its tt current. Wider fingers did not help, because the devices already sit in weak inversion. A thirteenth finger on each side raises the pole to 3031 kHz, and the limit tail was cut from 16 to 14 uA to keep the active current at 98.0 uA at tt.
+
+Supply step through the detector's divider
+------------------------------------------
+
+The first supply_step run moved the well by +38.9 and -23.8 mV at tt and +39.6 and -29.5 mV at ff_hot. The output stage, bias and VLIM together accounted for less than 5 mV. The rest came from pb_det: the k divider's capacitance to VSS held its tap while P1's source moved with VDD, so P1's drive swung by about 65 mV on each edge and DETECT with it. The divider now sits in an n-well tied to VDD, and the well moves by -2.9 mV at tt and -4.7 mV at ff_hot (schematic).
+
+Limit loop at sf
+----------------
+
+The limit stage is proportional, so the clamp settles where its steering balances the first stage's push. In the limit bench the detector's well is held at -0.8 V. At fs that steers the first stage fully, but at sf DETECT sits only 56 mV above REF, the first stage pushes with about a fifth of its tail, and the clamp settles lower on the limit pair's knee. At sf the clamp holds the well 39 mV below VLIM, so the bench's 15 mV band is not reached and no margin is printed. The attempts, each on the schematic at fs and sf:
+
+- Without the limit pair's degeneration the clamp sits 31 mV below VLIM at sf, and the refresh peak at fs rises to 0.398 V.
+- With twice the steering gain the clamp levels at fs and sf lie 19 mV apart, but the limit loop's margin at fs with 50 pF falls to 49.4 deg and the refresh peak to 0.407 V.
+- With four times the steering gain they lie 6 mV apart, but the clamp at fs falls to 0.346 V and would need a dead zone moved by more than the peak margin allows.
+
+The row stays in ``signoff/pending``. The generator never reaches the clamp at sf in use, because the well rails at 0 V there.
