@@ -24,6 +24,8 @@ TRACK_PITCH = 0.7
 SPINE = 0.34
 SPINE_PITCH = 0.8
 GAP = 1.4
+# Spacing at which facing body taps of neighbours fall on each other
+SHARED_TAP = -2 * (0.18 + COLUMN / 2)
 
 
 def snap(value):
@@ -34,7 +36,8 @@ def stack(low, high, size, space):
     """Centres of as many cuts as fit between low and high."""
     pitch = size + space
     count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
-    first = (low + high) / 2 - (count - 1) * pitch / 2
+    # Snap the first centre alone, or rounding each one may close a pitch by a grid step
+    first = snap((low + high) / 2 - (count - 1) * pitch / 2)
     return [snap(first + i * pitch) for i in range(count)]
 
 
@@ -100,10 +103,11 @@ class Device:
 # Every builder takes the lower-left corner of its box and returns a Device whose pins
 # leave upward or downward on met2 into the channel of their side.
 
-def mos(kind, cols, gates, body, w, l, lvt=False):
+def mos(kind, cols, gates, body, w, l, lvt=False, source=None):
     """Fingers on one diffusion: cols are the nets of the nf + 1 columns, gates of the nf fingers.
-    Columns on the first column's net join a met1 bar below, every other column leaves upward."""
-    source = cols[0]
+    Columns on the source net (the first column's unless given) join a met1 bar below, every other
+    column leaves upward."""
+    source = source or cols[0]
     nf = len(gates)
 
     def build(lay, left, base):
@@ -162,7 +166,13 @@ def mos(kind, cols, gates, body, w, l, lvt=False):
                 lay.cut("mcon", x, gy, 0.17)
             right = column(last + 1) + 0.13 if single else fx1 - 0.14
             lay.rect("met1", column(first) - 0.13, gy - 0.13, right, gy + 0.13)
-            dev.pin(net, column(first), gy, "up")
+
+            # Leave from a source column under the bar, which carries no met2, else from mid-finger
+            under = range(first, last + 2 if single else last + 1)
+            free = [column(k) for k in under if cols[k] == source]
+            if not free:
+                assert l >= 1, f"gate {net} has no free column to leave from"
+            dev.pin(net, free[0] if free else (fx0 + fx1) / 2, gy, "up")
         lay.rect("npc", contacts[0] - 0.185, gy - 0.185, contacts[-1] + 0.185, gy + 0.185)
 
         # Source and drain columns
@@ -295,14 +305,15 @@ def mim(top, bottom, side):
         x0, y0 = left + 0.5, base + 3.0
         lay.rect("met3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
         lay.rect("capm", x0, y0, x0 + side, y0 + side)
-        lay.rect("met4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
-        for x in stack(x0 + 0.4, x0 + side - 0.4, 0.2, 0.8):
+
+        # Top plate on one met4 strip down the middle, then to met2 clear of the bottom plate
+        # Magic books met4 over the met3 plate as wiring between the plates, 84 aF/um2 on top of
+        # the device, so the strip covers 2% of the plate where a full cover would add 0.6 pF.
+        tx = x0 + side / 2
+        lay.rect("met4", tx - 0.7, y0 - 2.6, tx + 0.7, y0 + side - 0.2)
+        for x in (tx - 0.5, tx + 0.5):
             for y in stack(y0 + 0.4, y0 + side - 0.4, 0.2, 0.8):
                 lay.cut("via3", x, y, 0.2)
-
-        # Top plate down on met4, then to met2 clear of the bottom plate
-        tx = x0 + side / 2 + 1.0
-        lay.rect("met4", tx - 0.5, y0 - 2.6, tx + 0.5, y0 + 0.3)
         lay.cut("via3", tx, y0 - 2.3, 0.2)
         lay.rect("met3", tx - 0.3, y0 - 2.55, tx + 0.3, y0 - 2.05)
         lay.cut("via2", tx, y0 - 2.3, 0.2)
@@ -310,13 +321,15 @@ def mim(top, bottom, side):
         dev.pin(top, tx, y0 - 2.3, "down", via=False)
 
         # Bottom plate tab on met3
-        bx = x0 + side / 2 - 1.0
+        bx = tx - 2.0
         lay.rect("met3", bx - 0.3, y0 - 1.55, bx + 0.3, y0)
         lay.cut("via2", bx, y0 - 1.3, 0.2)
         lay.rect("met2", bx - 0.2, y0 - 1.55, bx + 0.2, y0 - 1.05)
         dev.pin(bottom, bx, y0 - 1.3, "down", via=False)
+
+        # Keep spines off the plate, and the channel above 1.34 um clear of the cap (capm.11)
         dev.blocks.append((x0 - 0.14, y0 - 2.6, x0 + side + 0.14, y0 + side + 0.14))
-        dev.box = (left, base, x0 + side + 0.6, y0 + side + 0.5)
+        dev.box = (left, base, x0 + side + 0.6, y0 + side + 1.0)
         return dev
     return build
 
@@ -351,6 +364,36 @@ def pocket(inner, ring_net, guard_net=None):
         dev.pin(ring_net, outer[0] + 0.8, ty, "up")
         if guard_net is not None:
             guard(lay, dev, outer, guard_net)
+        dev.box = (left, base, outer[2] + margin, outer[3] + margin)
+        return dev
+    return build
+
+
+def abreast(builders, space):
+    """Devices side by side at the given spacing, as one device. At 0 their n-wells merge, at
+    SHARED_TAP their facing taps merge too, which keeps long diffusions within 15 um of a tap."""
+    def build(lay, left, base):
+        dev = Device()
+        boxes = []
+        x = left
+        for builder in builders:
+            inner = builder(lay, x, base)
+            dev.pins += inner.pins
+            dev.blocks += inner.blocks
+            boxes.append(inner.box)
+            x = inner.box[2] + space
+        dev.box = (left, base, max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return dev
+    return build
+
+
+def guarded(inner, net):
+    """A device inside a closed p+ tap ring tied to net."""
+    def build(lay, left, base):
+        margin = 1.1
+        dev = inner(lay, left + margin, base + margin)
+        outer = dev.box
+        guard(lay, dev, outer, net)
         dev.box = (left, base, outer[2] + margin, outer[3] + margin)
         return dev
     return build
@@ -495,68 +538,101 @@ def pb_hold():
 
 
 def pb_ota():
-    degeneration = resistors([("src1", "dega", 55.135), ("src2", "_degb", 55.135),
-                              ("tail", "_degb", 55.135), ("tail", "dega", 55.135)], 1.41)
-    limit_pair = mos("p", ["ltail", "ltail", "lsink", "ltail", "clamp", "ltail", "clamp", "ltail",
-                           "lsink", "ltail", "ltail"],
-                     ["ltail", "sense", "sense", "vlim", "vlim", "vlim", "vlim", "sense", "sense", "ltail"],
-                     "ltail", 20, 1, lvt=True)
+    # Matched groups
+    input_pair = guarded(abreast([dummy("n", "VSS", 20, 2, lvt=True),
+                                  fet("n", "left", "inp", "src1", "VSS", 20, 2, lvt=True),
+                                  fet("n", "right", "inn", "src2", "VSS", 20, 2, lvt=True),
+                                  fet("n", "right", "inn", "src2", "VSS", 20, 2, lvt=True),
+                                  fet("n", "left", "inp", "src1", "VSS", 20, 2, lvt=True),
+                                  dummy("n", "VSS", 20, 2, lvt=True)], 0.6), "VSS")
+    degeneration = resistors([("src1", "dega", 55.135), ("src2", "degb", 55.135),
+                              ("tail", "degb", 55.135), ("tail", "dega", 55.135)], 1.41)
+    limit_pair = abreast([dummy("p", "ltail", 20, 1, lvt=True),
+                          fet("p", "lsink", "sense", "lsa", "ltail", 20, 1, nf=2, lvt=True),
+                          fet("p", "clamp", "vlim", "lsb", "ltail", 20, 1, nf=4, lvt=True),
+                          fet("p", "lsink", "sense", "lsa", "ltail", 20, 1, nf=2, lvt=True),
+                          dummy("p", "ltail", 20, 1, lvt=True)], 0)
+
+    # Loads and copies in pairs of fingers, left and right side A B B A
+    mirror = abreast([mos("p", [drain_a, "VDD", drain_b], gates, "VDD", 2, 8, lvt=True, source="VDD")
+                      for drain_a, drain_b, gates in [("left", "right", ["left", "right"]),
+                                                      ("fold", "drive", ["left", "right"]),
+                                                      ("drive", "fold", ["right", "left"]),
+                                                      ("right", "left", ["right", "left"])]], SHARED_TAP)
+    fold = abreast([mos("n", ["fold", "VSS", "drive"], ["fold"] * 2, "VSS", 4, 8, source="VSS"),
+                    mos("n", ["drive", "VSS", "fold"], ["fold"] * 2, "VSS", 4, 8, source="VSS")], SHARED_TAP)
+
+    # Mirrors on one diffusion each, a one-finger side at an end
+    tail = mos("n", ["tgate"] + ["VSS", "tail"] * 4 + ["VSS", "tgate"], ["tgate"] * 10, "VSS", 2, 2,
+               source="VSS")
+    clamp = mos("n", ["tgate"] + ["VSS", "out"] * 4 + ["VSS", "clamp", "VSS", "right"]
+                + ["VSS", "out"] * 4 + ["VSS"], ["clamp"] * 21, "VSS", 2, 1, lvt=True, source="VSS")
+    sink = mos("n", ["split"] + ["VSS", "out"] * 6 + ["VSS"], ["drive"] * 13, "VSS", 10, 0.5,
+               source="VSS")
+    output = mos("p", ["gate"] + ["VDD", "out"] * 6 + ["VDD"], ["gate"] * 13, "VDD", 14, 0.35,
+                 source="VDD")
+    copies_of_pgate = abreast([mos("p", ["pgate", "VDD", "tgate", "VDD", "split", "VDD", "split", "VDD"],
+                                   ["pgate"] * 7, "VDD", 2, 2, source="VDD"),
+                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=8),
+                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=8)], SHARED_TAP)
+
     rows = [
-        # Bias and tail mirrors, the sink and the small switches
-        [fet("n", "ngate", "ngate", "VSS", "VSS", 8, 2),
-         fet("n", "pfeed", "ngate", "VSS", "VSS", 8, 2),
-         fet("n", "clamp", "ngate", "VSS", "VSS", 8, 2, nf=2),
-         fet("n", "tgate", "tgate", "VSS", "VSS", 8, 2, nf=2),
-         fet("n", "tail", "tgate", "VSS", "VSS", 8, 2, nf=2),
-         fet("n", "out", "ngate", "VSS", "VSS", 20, 2, nf=9),
-         fet("n", "nfeed", "on", "ngate", "VSS", 1, 0.15),
-         fet("n", "ngate", "on_b", "VSS", "VSS", 1, 0.15),
-         fet("n", "pgate", "on", "pfeed", "VSS", 1, 0.15),
-         fet("n", "miller", "preset", "out", "VSS", 4, 0.15),
-         fet("n", "out", "on_b", "VSS", "VSS", 4, 0.15)],
-        # Input pair in ABBA with dummies, the limit stage's NMOS and the preset follower's
-        [dummy("n", "VSS", 20, 2, lvt=True),
-         fet("n", "drive", "inp", "src1", "VSS", 20, 2, lvt=True),
-         fet("n", "mirror", "inn", "src2", "VSS", 20, 2, lvt=True),
-         fet("n", "mirror", "inn", "src2", "VSS", 20, 2, lvt=True),
-         fet("n", "drive", "inp", "src1", "VSS", 20, 2, lvt=True),
-         dummy("n", "VSS", 20, 2, lvt=True),
-         fet("n", "lsink", "lsink", "VSS", "VSS", 16, 2, nf=3, lvt=True),
-         fet("n", "clamp", "clamp", "VSS", "VSS", 16, 2, lvt=True),
-         fet("n", "mirror", "clamp", "VSS", "VSS", 16, 2, lvt=True),
-         fet("n", "tgate", "clamp", "VSS", "VSS", 16, 2, lvt=True),
-         fet("n", "pa", "pa", "VSS", "VSS", 4, 0.5),
-         fet("n", "pb", "pb", "VSS", "VSS", 4, 0.5),
-         fet("n", "pf", "pa", "VSS", "VSS", 4, 0.5),
-         fet("n", "drive", "pb", "VSS", "VSS", 4, 0.5, nf=4),
-         fet("n", "pa", "preset_b", "VSS", "VSS", 0.42, 0.15),
-         fet("n", "pb", "preset_b", "VSS", "VSS", 0.42, 0.15),
-         fet("n", "ptail", "preset_b", "VSS", "VSS", 0.42, 0.15)],
-        # PMOS bias copies and the preset follower
-        [fet("p", "nfeed", "pbias", "VDD", "VDD", 2, 1, nf=4),
-         fet("p", "pgate", "pgate", "VDD", "VDD", 4, 1),
+        # NMOS mirrors of ngate, tgate and clamp
+        [mos("n", ["ngate", "VSS", "pfeed"], ["ngate"] * 2, "VSS", 2, 2, source="VSS"),
+         fet("n", "clamp", "ngate", "VSS", "VSS", 2, 2, nf=5),
+         fet("n", "clamp", "ngate", "VSS", "VSS", 0.5, 2),
+         tail,
+         clamp,
+         fet("n", "kgate", "ngate", "VSS", "VSS", 2, 8),
+         fet("n", "kgate", "on_b", "VSS", "VSS", 0.42, 0.15),
+         fet("n", "ngate", "on_b", "VSS", "VSS", 1, 0.15)],
+        # PMOS copies of pgate, the start-up kick and the bleeders
+        [copies_of_pgate,
+         fet("p", "nfeed", "pbias", "VDD", "VDD", 2, 1),
+         fet("p", "kdrain", "kgate", "pgate", "VDD", 2, 0.5),
          fet("p", "pgate", "on", "VDD", "VDD", 1, 0.15),
-         fet("p", "tgate", "pgate", "VDD", "VDD", 4, 1, nf=2),
-         fet("p", "ltail", "pgate", "VDD", "VDD", 4, 1, nf=6),
-         fet("p", "psrc", "pgate", "VDD", "VDD", 4, 1, nf=6),
-         fet("p", "ptail", "preset_b", "psrc", "VDD", 4, 0.15),
-         fet("p", "pa", "well", "ptail", "VDD", 20, 0.5),
-         fet("p", "pb", "out", "ptail", "VDD", 24, 0.5),
-         fet("p", "pf", "pf", "VDD", "VDD", 8, 0.5),
-         fet("p", "drive", "pf", "VDD", "VDD", 8, 0.5, nf=4),
-         fet("p", "pf", "preset", "VDD", "VDD", 0.42, 0.15),
-         fet("p", "drive", "on", "VDD", "VDD", 2, 0.15)],
-        # Mirror with dummies, the limit pair in its own well, the output device
-        [dummy("p", "VDD", 8, 8, lvt=True),
-         fet("p", "mirror", "mirror", "VDD", "VDD", 8, 8, lvt=True),
-         fet("p", "drive", "mirror", "VDD", "VDD", 8, 8, lvt=True),
-         dummy("p", "VDD", 8, 8, lvt=True),
+         fet("p", "gate", "on", "VDD", "VDD", 2, 0.15),
+         fet("p", "vfloor", "pgate", "VDD", "VDD", 2, 4),
+         mos("n", ["left", "VSS", "right"], ["ngate"] * 2, "VSS", 2, 8, source="VSS")],
+        # Loads and their copies, and the switches
+        [mirror,
+         fet("n", "nfeed", "on", "ngate", "VSS", 1, 0.15),
+         fet("n", "pgate", "on", "pfeed", "VSS", 1, 0.15),
+         fet("n", "kdrain", "on", "VSS", "VSS", 1, 0.15),
+         mos("n", ["vfloor", "VSS", "split"], ["on_b"] * 2, "VSS", 1, 0.15, source="VSS"),
+         fet("n", "drive", "on_b", "VSS", "VSS", 2, 0.15),
+         mos("n", ["follow_well", "VSS", "follow_out"], ["preset_b"] * 2, "VSS", 0.42, 0.15, source="VSS"),
+         fet("n", "follow_tail", "preset_b", "VSS", "VSS", 0.42, 0.15),
+         fet("p", "follow_up", "preset", "VDD", "VDD", 0.42, 0.15)],
+        # Fold mirror, limit sink, the kick's sense and the follower's mirrors, tail and switch
+        [fold,
+         fet("n", "lsink", "lsink", "VSS", "VSS", 4, 2, nf=4, lvt=True),
+         mos("n", ["gate", "VSS", "split"], ["split"] * 2, "VSS", 4, 1, source="VSS"),
+         fet("p", "kgate", "pgate", "VDD", "VDD", 4, 2),
+         fet("p", "follow_src", "pgate", "VDD", "VDD", 8, 2, nf=6),
+         fet("p", "follow_tail", "preset_b", "follow_src", "VDD", 4, 0.15),
+         mos("p", ["follow_up", "VDD", "drive", "VDD", "drive", "VDD"], ["follow_up"] * 5, "VDD",
+             8, 0.5, source="VDD"),
+         mos("n", ["follow_up", "VSS", "follow_well"], ["follow_well"] * 2, "VSS", 4, 0.5, source="VSS"),
+         mos("n", ["follow_out", "VSS", "drive", "VSS", "drive", "VSS"], ["follow_out"] * 5, "VSS",
+             4, 0.5, source="VSS"),
+         fet("n", "out", "on_b", "VSS", "VSS", 4, 0.15)],
+        # Input pair in its guard ring, the output stage, the limit pair and the follower pair
+        [input_pair,
+         fet("n", "miller", "preset", "out", "VSS", 4, 0.15),
+         output,
+         sink,
+         fet("n", "flmid", "flmid", "VSS", "VSS", 10, 0.5),
+         fet("n", "vfloor", "vfloor", "flmid", "VSS", 10, 0.5),
+         fet("n", "VDD", "vfloor", "drive", "VSS", 10, 0.5),
          limit_pair,
-         fet("p", "out", "drive", "VDD", "VDD", 20, 0.5, nf=24)],
-        # Miller capacitor, nulling resistor and the degeneration in ABBA
-        [mim("drive", "miller", 70.5),
-         resistors([("miller", "out", 36)], 1.41),
-         degeneration],
+         resistors([("lsa", "ltail", 10.6), ("lsb", "ltail", 10.6)], 1.41),
+         fet("p", "follow_well", "well", "follow_tail", "VDD", 20, 0.5),
+         fet("p", "follow_out", "out", "follow_tail", "VDD", 20, 0.5)],
+        # Miller capacitor, degeneration in ABBA and the nulling resistor
+        [mim("drive", "miller", 83.5),
+         degeneration,
+         resistors([("miller", "out", 36)], 1.41)],
     ]
     ports = ["VDD", "VSS", "on", "on_b", "preset", "preset_b", "run", "run_b", "nbias", "pbias",
              "inp", "inn", "vlim", "out", "sense", "well"]
