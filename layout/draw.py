@@ -593,23 +593,23 @@ def pb_ota():
                source="VSS")
     clamp = mos("n", ["tgate"] + ["VSS", "out"] * 4 + ["VSS", "clamp", "VSS", "right"]
                 + ["VSS", "out"] * 4 + ["VSS"], ["clamp"] * 21, "VSS", 2, 1, lvt=True, source="VSS")
-    sink = mos("n", ["split"] + ["VSS", "out"] * 6 + ["VSS"], ["drive"] * 13, "VSS", 10, 0.5,
+    sink = mos("n", ["split"] + ["VSS", "out"] * 7, ["drive"] * 14, "VSS", 10, 0.5,
                source="VSS")
-    output = mos("p", ["gate"] + ["VDD", "out"] * 6 + ["VDD"], ["gate"] * 13, "VDD", 14, 0.35,
+    output = mos("p", ["gate"] + ["VDD", "out"] * 7, ["gate"] * 14, "VDD", 14, 0.35,
                  source="VDD")
     copies_of_pgate = abreast([mos("p", ["pgate", "VDD", "tgate", "VDD", "split", "VDD", "split", "VDD"],
                                    ["pgate"] * 7, "VDD", 2, 2, source="VDD"),
-                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=8),
-                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=8)], SHARED_TAP)
+                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=7),
+                               fet("p", "ltail", "pgate", "VDD", "VDD", 2, 2, nf=7)], SHARED_TAP)
 
     rows = [
         # NMOS mirrors of ngate, tgate and clamp
         [mos("n", ["ngate", "VSS", "pfeed"], ["ngate"] * 2, "VSS", 2, 2, source="VSS"),
-         fet("n", "clamp", "ngate", "VSS", "VSS", 2, 2, nf=5),
-         fet("n", "clamp", "ngate", "VSS", "VSS", 0.5, 2),
+         fet("n", "clamp", "ngate", "VSS", "VSS", 2, 2, nf=4),
+         fet("n", "clamp", "ngate", "VSS", "VSS", 0.42, 2),
          tail,
          clamp,
-         fet("n", "kgate", "ngate", "VSS", "VSS", 2, 8),
+         fet("n", "kgate", "ngate", "VSS", "VSS", 2, 2),
          fet("n", "kgate", "on_b", "VSS", "VSS", 0.42, 0.15),
          fet("n", "ngate", "on_b", "VSS", "VSS", 1, 0.15)],
         # PMOS copies of pgate, the start-up kick and the bleeders
