@@ -280,7 +280,7 @@ def test_sequence_with_a_detector_already_there_gets_the_floor(blocks):
     assert model.fit_sequence("folder", VDD)["tau_det"] == pytest.approx(10e-9)
 
 
-# A clamp at 0.38 V with 1 mS, a 9 uA tail into 10 pF (0.9 V/us) and gm1 of 22.6 uS
+# A clamp at 0.38 V with 1 mS, a 9 uA tail into the Miller capacitor and gm1 at 0.36 MHz
 ITAIL = 9e-6
 SLEW = ITAIL / model.MILLER_F
 GM1 = 2 * math.pi * 0.36e6 * model.MILLER_F
@@ -314,7 +314,7 @@ def steps(blocks, itail=ITAIL):
 def test_step_fits_give_back_the_tail_and_the_clamp(blocks):
     found = steps(blocks)
     print(found)
-    assert found["slew_v_per_us"] == pytest.approx(0.9, rel=1e-3)
+    assert found["slew_v_per_us"] == pytest.approx(SLEW * US, rel=1e-3)
     assert found["itail"] == pytest.approx(ITAIL, rel=1e-3)
     assert found["linear_v_per_us"] == pytest.approx(0.3, rel=1e-3)
     assert found["g_lim"] == pytest.approx(G_LIM, rel=1e-3)
