@@ -361,7 +361,7 @@ The detector's own mismatch moves the balance point instead of the residual. Its
 The loop model
 --------------
 
-``model/pulley_bias.va`` has the same ports as pulley_bias, so a testbench drives either. It models the sequence (bias_ok, preset, run and the switch closing, as smooth functions of the time since EN rose), the detector as a table of DETECT minus REF at ten well voltages with a start-up pole, the reference, the op-amp as a Miller stage (unity-gain frequency, slew rate, output transconductance, sink current and the preset follower's lead), the limit stage with its lag, the hold switch's on-resistance and the hold leakage of the switch and the detector's well, as a diode-like current fitted at 0.2 and 0.35 V. The ``model`` bench fits these parameters at each corner and runs the model and the core under the wake bench. The error is that of the model's wake-up against the core's, taken against 1 us where the core's wake-up is shorter than 1 us.
+``model/pulley_bias.va`` has the same ports as pulley_bias, so a testbench drives either. It models the sequence (bias_ok, preset, run and the switch closing, as smooth functions of the time since EN rose), the detector as a table of DETECT minus REF at ten well voltages with a start-up pole, the reference, the op-amp as a Miller stage (unity-gain frequency, slew rate, output transconductance and the preset follower's lead) with pb_ota's class-AB output stage, the limit stage with its lag, the hold switch's on-resistance and the hold leakage of the switch and the detector's well, as a diode-like current fitted at 0.2 and 0.35 V. In the output stage the sink grows exponentially with the Miller node and the source carries what the sink's copy leaves of its feed, so the two share the source's cap at rest; the cap is the op-amp's output current into 0.2 V with its input far high. The ``model`` bench fits these parameters at each corner and runs the model and the core under the wake bench. The error is that of the model's wake-up against the core's, taken against 1 us where the core's wake-up is shorter than 1 us.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +411,7 @@ The loop model
 
 .. image:: model_wake.png
 
-At fs the core overshoots VLIM and rings once before it settles, which the model's clamp does not reproduce, so the model is fast there. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole at tt falls from 3886 to 2052 kHz and the fitted sink current from 89.5 to 44.4 uA (``signoff sim signoff/pulley_bias.toml model --corner tt`` on a patched copy). On the same patched copy, ``signoff sim signoff/pulley_bias.toml loop --corner fs`` gives 44.1 deg of phase margin with 100 pF, and the fault check of ``signoff run signoff/pulley_bias.toml`` catches it.
+At fs the limit stage brakes the core's well short of its final level, and the well creeps the rest of the way while the first stage recovers from slewing; the model's first stage has no such memory, so the model is fast there. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole at tt falls from 3886 to 2052 kHz (``signoff sim signoff/pulley_bias.toml model --corner tt`` on a patched copy). On the same patched copy, ``signoff sim signoff/pulley_bias.toml loop --corner fs`` gives 44.1 deg of phase margin with 100 pF, and the fault check of ``signoff run signoff/pulley_bias.toml`` catches it.
 
 Known limitations
 -----------------

@@ -36,9 +36,7 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
     parameter real cx = 0.2e-12 from (0:inf);
     parameter real gm6 = 1.5e-3 from (0:inf);
     parameter real r6 = 1e6 from (0:inf);
-    parameter real isink = 90e-6 from (0:inf);
-    parameter real ipush = 2e-3 from (0:inf);
-    parameter real vdsat = 0.15 from (0:inf);
+    parameter real i_max = 52e-6 from (0:inf);
     parameter real rz = 8e3 from (0:inf);
     parameter real co = 1e-12 from (0:inf);
     parameter real v_offset = 0.0;
@@ -49,7 +47,7 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
     parameter real vclamp = 0.387;
     parameter real g_lim = 0.5e-3 from (0:inf);
     parameter real tau_lim = 20e-9 from (0:inf);
-    parameter real w_lim = 5e-3 from (0:inf);
+    parameter real w_lim = 1e-3 from (0:inf);
 
     // Hold switch and leakage
     parameter real r_on = 150 from (0:inf);
@@ -61,7 +59,8 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
     parameter real c_kick = 0 from [0:inf);
 
     real vdd, half, en_on, seq, biased, running, closed, parked, preset;
-    real well, target, detect, error, clamp, i1, ipmos, insink;
+    real well, target, detect, error, clamp, i1;
+    real i_quiescent, i_copy, i_source, i_sink, drain;
 
     // Smooth step of x, 0 below and 1 above
     analog function real step;
@@ -69,6 +68,18 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
         real x;
         begin
             step = 0.5 * (1.0 + tanh(x));
+        end
+    endfunction
+
+    // Smooth max(x, 0) whose tail below zero decays exponentially over w
+    analog function real knee;
+        input x, w;
+        real x, w;
+        begin
+            if (x > 0)
+                knee = x + w * ln(1.0 + exp(-x / w));
+            else
+                knee = w * ln(1.0 + exp(x / w));
         end
     endfunction
 
@@ -128,8 +139,10 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
         detect = target + V(start, VSS);
 
         // Limit stage, lagging OUT by tau_lim
+        // The knee's tail dies out exponentially below vclamp, so the clamp takes no current
+        // from the first stage at the regulated well.
         I(lim, VSS) <+ ddt(1e-12 * V(lim, VSS));
-        I(lim, VSS) <+ 1e-12 / tau_lim * (V(lim, VSS) - ramp(V(out, VSS) - vclamp, w_lim));
+        I(lim, VSS) <+ 1e-12 / tau_lim * (V(lim, VSS) - knee(V(out, VSS) - vclamp, w_lim));
         clamp = itail * limit(g_lim * V(lim, VSS) / itail);
 
         // First stage, slewing at itail / cc, less the current that the clamp steers away
@@ -141,14 +154,18 @@ module pulley_bias_va(VDD, VSS, EN, VPW);
         I(drive, miller) <+ ddt(cc * V(drive, miller));
         I(miller, out) <+ V(miller, out) / rz;
 
-        // Output stage, PMOS push against the NMOS sink, which falls into triode near VSS
-        // The push falls exponentially as the gate rises, as in weak inversion
-        ipmos = ipush - ramp(ipush - isink * exp(-gm6 * V(drive, VSS) / isink), 1e-7);
-        insink = isink * tanh(V(out, VSS) / vdsat);
-        I(out, VSS) <+ biased * (insink - ipmos) + V(out, VSS) / r6 + ddt(co * V(out, VSS));
+        // Output stage, class AB
+        // The sink's copy grows exponentially with the Miller node, as in weak inversion, and the
+        // source carries what the copy leaves of its feed, so the two share i_max at rest.
+        i_quiescent = 0.5 * i_max;
+        i_copy = i_quiescent * limexp(gm6 * V(drive, VSS) / (2.0 * i_quiescent));
+        i_source = ramp(i_max - i_copy, 1e-7);
+        drain = 1.0 - limexp(-V(out, VSS) / $vt);
+        i_sink = i_copy * drain;
+        I(out, VSS) <+ biased * (i_sink - i_source) + V(out, VSS) / r6 + ddt(co * V(out, VSS));
 
-        // Output gate preset where the output stage balances at OUT
-        I(drive, VSS) <+ 1e-2 * (1.0 - running) * (V(drive, VSS) + isink / gm6 * ln(1e-3 + ramp(insink / isink - 1e-3, 1e-4)));
+        // Output gate preset where source and sink balance at OUT
+        I(drive, VSS) <+ 1e-2 * (1.0 - running) * (V(drive, VSS) - i_max / gm6 * ln(2.0 / (1.0 + ramp(drain, 1e-3))));
 
         // Park in power-down, follow the held well in preset
         I(out, VSS) <+ 1e-2 * parked * V(out, VSS);

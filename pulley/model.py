@@ -27,7 +27,7 @@ CLAMP_STEP_V = 0.2
 NOMINAL_WELL_V = 0.2
 SLEW_FROM_V = 0.21
 SLEW_TO_V = 0.29
-SINK_PLATEAU_V = 0.4
+SOURCE_PLATEAU_V = 0.2
 WAKE_BAND_V = 5e-3
 OUTPUT_BAND_HZ = 50e3
 PRESET_SPAN_V = 0.3
@@ -96,16 +96,17 @@ def rate(time, out, low, high):
     return (high - low) / (end - start)
 
 
-def sink_curve(vout, current):
+def source_curve(vout, current):
     vout = np.asarray(vout, dtype=float)
     current = np.asarray(current, dtype=float)
-    plateau = float(np.interp(SINK_PLATEAU_V, vout, current))
-    if plateau <= 0:
-        raise ModelError(f"the output sink carries {plateau:g} A at {SINK_PLATEAU_V} V")
+    if not vout[0] <= SOURCE_PLATEAU_V <= vout[-1]:
+        raise ModelError(f"the source sweep from {vout[0]:g} to {vout[-1]:g} V misses {SOURCE_PLATEAU_V} V")
 
-    # triode knee where tanh reaches tanh(1) of the plateau
-    knee = measure.crossing_time(vout, current, math.tanh(1.0) * plateau, "rise")
-    return {"isink": plateau, "vdsat": knee}
+    # plateau of the source, with the sink off
+    plateau = float(np.interp(SOURCE_PLATEAU_V, vout, current))
+    if plateau <= 0:
+        raise ModelError(f"the output source delivers {plateau:g} A at {SOURCE_PLATEAU_V} V")
+    return {"i_max": plateau}
 
 
 # Decks
@@ -258,15 +259,15 @@ def step_deck(includes, name, offset, step):
     ])
 
 
-def sink_deck(includes):
+def source_deck(includes):
     return "\n".join([
-        "pulley-bias model fit, output sink",
+        "pulley-bias model fit, output source",
         _opamp_common(includes),
-        "* input far low so that the output device is off, OUT swept",
-        "vinp inp inn -0.3",
+        "* input far high so that the sink is off and the source at its cap, OUT swept",
+        "vinp inp inn 0.3",
         "xota vdd 0 on on_b preset preset_b run run_b nbias pbias inp inn vlim out out out pb_ota",
         "vout out 0 0.2",
-        _control("v(out) i(vout) v(bias_ok) v(vdd)", "dc vout 0 0.6 0.005\nwrite sink.raw"),
+        _control("v(out) i(vout) v(bias_ok) v(vdd)", "dc vout 0 0.6 0.005\nwrite source.raw"),
     ])
 
 
@@ -464,12 +465,12 @@ def fit_steps(folder, gm1):
     return figures
 
 
-def fit_sink(folder):
-    plot = read(folder, "sink")
-    require_bias(plot, "the sink deck")
+def fit_source(folder):
+    plot = read(folder, "source")
+    require_bias(plot, "the source deck")
 
-    # the sink draws its current out of the source's positive node
-    return sink_curve(plot.axis, -plot.trace("i(vout)").real)
+    # the source drives its current into the voltage source's positive node
+    return source_curve(plot.axis, plot.trace("i(vout)").real)
 
 
 def fit_hold(folder):
@@ -486,7 +487,7 @@ def fit_hold(folder):
 
 
 def parameters(fits, vdd):
-    sequence, detector, gain, output, steps, sink, hold, preset = fits
+    sequence, detector, gain, output, steps, source, hold, preset = fits
 
     # the well's capacitance from the output pole
     well = 1.0 / (2 * math.pi * output["r_out"] * output["well_pole_hz"])
@@ -499,7 +500,7 @@ def parameters(fits, vdd):
         "t_bias": sequence["t_bias"], "t_run": sequence["t_run"], "t_close": sequence["t_close"],
         "ref": detector["ref"], "tau_det": sequence["tau_det"],
         "gm1": gm1, "itail": steps["itail"], "cc": MILLER_F, "r1": stage, "r6": stage,
-        "gm6": gm6, "isink": sink["isink"], "vdsat": sink["vdsat"],
+        "gm6": gm6, "i_max": source["i_max"],
         "v_offset": gain["offset_v"], "v_preset": preset["v_preset"], "k_preset": preset["k_preset"], "vclamp": steps["vclamp"], "g_lim": steps["g_lim"],
         "tau_lim": steps["tau_lim"], "r_on": hold["r_on"], "i_hold": hold["i_hold"], "v_hold": hold["v_hold"],
         "c_kick": sequence["v_kick"] * well / vdd,
@@ -559,11 +560,11 @@ def main(argv=None):
                            ("step_clamp", CLAMP_STEP_V)):
             run_deck(folder, name, step_deck(array, name, gain["offset_v"], step))
         run_deck(folder, "output", output_deck(array, NOMINAL_WELL_V))
-        run_deck(folder, "sink", sink_deck(blocks))
+        run_deck(folder, "source", source_deck(blocks))
         run_deck(folder, "hold", hold_deck(blocks))
         run_deck(folder, "preset", preset_deck(blocks))
         fits = (sequence, detector, gain, fit_output(folder), fit_steps(folder, 2 * math.pi * gain["unity_hz"] * MILLER_F),
-                fit_sink(folder), fit_hold(folder), fit_preset(folder))
+                fit_source(folder), fit_hold(folder), fit_preset(folder))
         values = parameters(fits, vdd)
 
         # the model and the core under the same testbench

@@ -102,20 +102,38 @@ def test_inverse_limit_outside_the_range_fails():
         model.inverse_limit(1.0)
 
 
-# Output sink
+# Output source
 
-def test_sink_plateau_and_knee_return():
-    vout = np.linspace(0.0, 0.6, 601)
-    current = 90e-6 * np.tanh(vout / 0.07)
-    sink = model.sink_curve(vout, current)
-    assert sink["isink"] == pytest.approx(90e-6, rel=1e-3)
-    assert sink["vdsat"] == pytest.approx(0.07, rel=1e-2)
+def source_sweep():
+    # a 52 uA plateau that sags by 10 uA per volt of OUT and falls off towards VDD
+    vout = np.linspace(0.0, 0.6, 121)
+    return vout, (52e-6 - 10e-6 * (vout - 0.2)) * (1 - np.exp(-(1.8 - vout) / 0.1))
 
 
-def test_sink_with_its_sign_reversed_fails():
-    vout = np.linspace(0.0, 0.6, 601)
+def test_source_plateau_is_taken_at_the_nominal_well():
+    found = model.source_curve(*source_sweep())
+    assert found["i_max"] == pytest.approx(52e-6, rel=1e-4)
+
+
+def test_source_follows_a_halved_plateau():
+    vout, current = source_sweep()
+    assert model.source_curve(vout, current / 2)["i_max"] == pytest.approx(26e-6, rel=1e-4)
+
+
+def test_source_with_its_sign_reversed_fails():
+    vout, current = source_sweep()
     with pytest.raises(model.ModelError):
-        model.sink_curve(vout, -90e-6 * np.tanh(vout / 0.07))
+        model.source_curve(vout, -current)
+
+
+def test_source_sweep_that_stops_short_of_the_well_fails():
+    # interpolation would return the end point of the sweep as the plateau
+    vout = np.linspace(0.0, 0.15, 31)
+    with pytest.raises(model.ModelError):
+        model.source_curve(vout, np.full_like(vout, 52e-6))
+    vout = np.linspace(0.25, 0.6, 71)
+    with pytest.raises(model.ModelError):
+        model.source_curve(vout, np.full_like(vout, 52e-6))
 
 
 # Parameters
@@ -126,10 +144,10 @@ def fits(r_out=800.0, pole=4e6, r_on=80.0, unity=0.36e6, a0=4000.0):
     gain = {"a0": a0, "unity_hz": unity, "offset_v": 1e-3}
     output = {"r_out": r_out, "well_pole_hz": pole}
     steps = {"itail": 9e-6, "vclamp": 0.38, "g_lim": 1e-3, "tau_lim": 20e-9}
-    sink = {"isink": 90e-6, "vdsat": 0.065}
+    source = {"i_max": 52e-6}
     hold = {"r_on": r_on, "i_hold": 1e-12, "v_hold": 0.05}
     preset = {"v_preset": 0.014, "k_preset": 0.03}
-    return (sequence, detector, gain, output, steps, sink, hold, preset)
+    return (sequence, detector, gain, output, steps, source, hold, preset)
 
 
 def test_output_transconductance_excludes_the_switch():
@@ -152,6 +170,10 @@ def test_kick_charge_from_the_well_capacitance():
 def test_stage_resistances_give_back_the_gain():
     values = model.parameters(fits(a0=4000.0), 1.8)
     assert values["gm1"] * values["r1"] * values["gm6"] * values["r6"] == pytest.approx(4000.0)
+
+
+def test_source_cap_goes_to_the_card_as_fitted():
+    assert model.parameters(fits(), 1.8)["i_max"] == pytest.approx(52e-6)
 
 
 def test_model_card_lists_every_parameter():
@@ -361,6 +383,13 @@ def test_preset_fit_is_taken_on_out_minus_the_well_within_its_span(blocks):
     found = model.fit_preset("folder")
     assert found["v_preset"] == pytest.approx(0.014, abs=1e-6)
     assert found["k_preset"] == pytest.approx(0.03, rel=1e-4)
+
+
+def test_source_fit_reads_the_current_into_the_held_output(blocks):
+    vout, current = source_sweep()
+    running = np.full_like(vout, VDD)
+    blocks["source"] = Block("dc", vout, {"i(vout)": current, "v(bias_ok)": running, "v(vdd)": running})
+    assert model.fit_source("folder")["i_max"] == pytest.approx(52e-6, rel=1e-4)
 
 
 # Settled-well error
