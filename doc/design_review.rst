@@ -246,7 +246,7 @@ The drawn cells pb_ota, pb_det and pb_hold were reviewed against the schematic r
    * - L4
      - The input pair and the limit pair must match across the cell
      - medium
-     - The input pair is drawn A B B A with dummies, the limit pair as two-finger groups A A B B B B A A in one well with end dummies, and the degeneration segments A B B A. The mirror sits between dummies but is not common-centroid, because each side is one 8 by 8 um device
+     - The input pair is drawn A B B A with dummies inside a closed p+ ring, the limit pair as two-finger groups A A B B B B A A in one well with end dummies, the degeneration segments A B B A, and the PMOS mirror as two fingers a side, A B B A (row 42)
      - residual row of ``signoff/pb_ota.toml``
    * - L5
      - N1 and N0 need wells apart from the substrate
@@ -269,3 +269,93 @@ The drawn cells pb_ota, pb_det and pb_hold were reviewed against the schematic r
      - The ``model`` bench prints the fitted well pole and the loop bench prints the loop's well pole. The halved current is a planted fault
      - halved_output_current fault, caught by phase_margin at fs with 100 pF
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once more before the second loop, against the specification's current row, a fast supply step and the honesty of each figure. Rows 32 to 46 follow the review's own numbering. Unless a row names another run, its figures come from ``signoff run signoff/pulley_bias.toml`` with pb_ota, pb_det and pb_hold extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - tt: pb_ota took 134.7 of 160.2 uA, 86.8 uA of it a class-A output held at its largest sink current, so a second loop of the same kind would pass 220 uA
+     - high
+     - Class-AB output: the first stage drives the gate of thirteen NMOS sink fingers, a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share 26 uA at rest, a current set by the gm that the well pole needs. Local bias from 1:4 copies, a 14 uA limit tail. The active current is 98.7 uA at tt, and the well pole of the loop model is 3017 kHz or more at every corner
+     - supply bench: active_current and the project row active_current_pwell_loop (at most 100 uA at tt); loop bench; model_well_pole row
+   * - 33
+     - tt: a fast fall of VDD dipped the settled well by well over 100 mV, because Cc held the output gate to OUT while the output device's source fell
+     - high
+     - Cc now runs from the sink's gate, which sits a threshold above VSS, to OUT through the nulling resistor, and the PMOS output gate hangs from VDD through its diode-connected mirror, so it follows a fast supply step. The 0.18 V step in 10 ns moves the well by +4.1 and -6.8 mV at tt and by +4.6 and -8.7 mV at ff_hot
+     - supply_step bench: supply_step_rise and supply_step_fall rows at tt and ff_hot
+   * - 34
+     - tt and ss_cold with the hold switch never closing again: the refresh rows passed, because the droop is 3 mV and the detector's kick restores the well
+     - high
+     - The refresh bench pulls at least 30 mV out of the held well while EN is low (a bench-side current pulse, printed as disturb_mv), and refresh_us is printed only when the final well lies within 5 mV of the settled well before the hold and the loop is in control
+     - refresh bench; planted fault switch_never_recloses (``tests/faults/switch_never_recloses.patch``), caught by refresh_time at every corner
+   * - 35
+     - tt with the switch's gate tied low: wake_us was 0 and met
+     - medium
+     - wake_us is printed only with in_control = 1
+     - test_wake_out_of_regulation_is_not_in_control and test_wake_of_a_well_that_never_left_the_rail_prints_no_time in ``tests/test_figures.py``; startup_never_fires_function fault
+   * - 36
+     - The last value taken for a peak, a doubled tail in the slew fit, a doubled ripple limit or a moved current window left every test passing
+     - medium
+     - Known-answer tests on overshooting waveforms whose peak is not at their end, for each fit step of the model and for the supply windows
+     - ``tests/test_figures.py``: the three peak tests (wake, startup, refresh), test_in_control_needs_ripple_under_1mv, test_supply_windows_sit_before_the_falling_edge_and_10us_after_it; ``tests/test_model.py``: test_sequence_times_kick_and_detector_start, the step fit tests, test_output_fit_returns_the_resistance_and_the_well_pole, test_preset_fit_is_taken_on_out_minus_the_well_within_its_span
+   * - 37
+     - The halved output current moved the fitted well pole and nothing asserted it
+     - medium
+     - A project row on the model's fitted well pole at every corner, at least 3000 kHz, and the model bench prints the model's settled-well error beside wake_error_pct
+     - model_well_pole row; fault halved_output_current_model (the fitted pole falls to 1555 kHz at ss_cold) beside halved_output_current (phase_margin, 47.6 deg at fs with 100 pF)
+   * - 38
+     - make wake failed on a fresh clone and rewrote a committed plot
+     - medium
+     - make wake draws the cells first and writes build/plots/wake_tt.png
+     - make wake on a fresh clone
+   * - 39
+     - The datasheet could not be designed with
+     - medium
+     - Operating conditions, Using the generator, Views, Layout and Tracking sections in ``doc/datasheet.rst``
+     - the datasheet
+   * - 40
+     - The detector sees a third to a half of the array's threshold shift
+     - medium
+     - A design choice: the detector's devices are long for 1 mV of mismatch, which the kit's size-scaled corners shift less than the bench cell's minimum devices. The datasheet gives the ratio from the tracking bench; the n-well loop is to restore the PMOS side
+     - tracking bench (``signoff sim signoff/pulley_bias.toml tracking``, schematic pb_det)
+   * - 41
+     - Magic booked the Miller capacitor's met4 plate over met3 as 423 fF of wiring between drive and miller
+     - low
+     - The top plate is contacted through one met4 strip down the middle of the plate; the extracted drive-to-miller wiring is 24 fF beside the 14 pF device
+     - pb_ota extracted netlist
+   * - 42
+     - The PMOS mirror was not common-centroid and the input pair had no ring
+     - low
+     - The mirror is drawn as two fingers a side, A B B A; the input pair sits in a closed p+ ring, and each detector pocket has a closed p+ ring in the substrate
+     - DRC and LVS of pb_ota and pb_det; residual row of ``signoff/pb_ota.toml``
+   * - 43
+     - fs on the 10 us ramp: the well reached VLIM while VDD still ramped, and three limit-stage attempts gave 0.413 to 0.420 V
+     - medium
+     - bias_ok also waits for VDD above about 1.5 V, sensed by a PTAT-compensated PMOS threshold detector in pb_bias, so the preset, run and switch follow a supply that has nearly arrived; a floor on the sink's gate keeps the limit stage's recovery short on the ramp. The well peaks at 0.396 V at fs, and bias_ok rises at 1.46 to 1.55 V
+     - startup_peak row at every corner, bias_ok_supply row, bias_startup row; fs, 1.98 V, 85 C in ``make crossings``
+   * - 44
+     - The limit sense pair left weak inversion at ff_hot while its comment said weak inversion
+     - low
+     - The pair is now four 20 by 1 um lvt fingers a side with 5 kOhm of degeneration, sized for offset at the clamp, and its comment claims no region. The clamp still settles 43 mV below VLIM at sf
+     - limloop bench at every corner; limit_margin pending at sf
+   * - 45
+     - The detector's reference copy ran at 0.11 V of drain at ss_cold, 16 % below the nbias diode
+     - low
+     - The reference diode closes through a follower, which lifts the unit's drain to within about 0.2 V of the diode's own
+     - balance rows
+   * - 46
+     - A design note claimed that every bias copy is a unit, and the first bias_ok inverter drew 1.03 uA at ff_hot
+     - low
+     - The note now says which copies are units and which are local ratios. The inverter's pull-up is a long lvt PMOS, whose leakage at an input 80 mV below VDD is about 10 nA
+     - design notes; supply bench at ff_hot (powerdown_current 0.57 uA)

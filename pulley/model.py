@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -33,6 +34,10 @@ OUTPUT_BAND_HZ = 50e3
 PRESET_SPAN_V = 0.3
 LEAK_WELLS_V = (0.2, 0.35)
 LINEAR_LEAK_V = 10.0
+
+# Block simulations that do not depend on each other run side by side, each ngspice on one
+# thread, at most this many at once
+PARALLEL_DECKS = 4
 
 # The error is taken against at least 1 us, where the core's well barely moves
 ERROR_FLOOR_S = 1e-6
@@ -176,7 +181,7 @@ def detector_deck_dc(includes):
         "* op-amp parked, loading DETECT with its input only",
         "xota vdd 0 0 vdd 0 vdd 0 vdd nbias pbias detect ref vlim out 0 0 pb_ota",
         _control("v(pws) v(detect) v(ref) v(vlim) v(bias_ok) v(vdd)",
-                 "dc vpws 0 %g 0.005\nwrite detector.raw" % SWEEP_TOP_V),
+                 "dc vpws 0 %g 0.01\nwrite detector.raw" % SWEEP_TOP_V),
     ])
 
 
@@ -347,6 +352,16 @@ def run_deck(folder, name, text):
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+
+
+def run_decks(folder, decks):
+    """Run (name, text) decks side by side; the first failure in list order is raised."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        runs = [pool.submit(run_deck, folder, name, text) for name, text in decks]
+        errors = [run.exception() for run in runs]
+    for error in errors:
+        if error is not None:
+            raise error
 
 
 def read(folder, name, plot=None):
@@ -549,32 +564,28 @@ def main(argv=None):
                     os.path.join(ROOT, "cells", "pulley_bias.spice"),
                     os.path.join(bench, "pb_bitcell.spice"), os.path.join(bench, "pb_array.spice")])
     try:
-        # block simulations
-        run_deck(folder, "sequence", sequence_deck(array))
-        run_deck(folder, "detector", detector_deck_dc(blocks))
+        # block simulations; the core's wake-up needs no fit, so it runs beside them
+        run_decks(folder, [("sequence", sequence_deck(array)), ("detector", detector_deck_dc(blocks)),
+                           ("gain", gain_deck(array, NOMINAL_WELL_V)), ("output", output_deck(array, NOMINAL_WELL_V)),
+                           ("source", source_deck(blocks)), ("hold", hold_deck(blocks)),
+                           ("preset", preset_deck(blocks)), ("core_wake", wake_deck(core, False))])
         sequence = fit_sequence(folder, vdd)
         detector = fit_detector(folder)
-        run_deck(folder, "gain", gain_deck(array, NOMINAL_WELL_V))
         gain = fit_gain(folder)
-        for name, step in (("step_linear", LINEAR_STEP_V), ("step_large", LARGE_STEP_V),
-                           ("step_clamp", CLAMP_STEP_V)):
-            run_deck(folder, name, step_deck(array, name, gain["offset_v"], step))
-        run_deck(folder, "output", output_deck(array, NOMINAL_WELL_V))
-        run_deck(folder, "source", source_deck(blocks))
-        run_deck(folder, "hold", hold_deck(blocks))
-        run_deck(folder, "preset", preset_deck(blocks))
+        run_decks(folder, [(name, step_deck(array, name, gain["offset_v"], step))
+                           for name, step in (("step_linear", LINEAR_STEP_V), ("step_large", LARGE_STEP_V),
+                                              ("step_clamp", CLAMP_STEP_V))])
         fits = (sequence, detector, gain, fit_output(folder), fit_steps(folder, 2 * math.pi * gain["unity_hz"] * MILLER_F),
                 fit_source(folder), fit_hold(folder), fit_preset(folder))
         values = parameters(fits, vdd)
 
-        # the model and the core under the same testbench
+        # the model under the same testbench as the core
         card = os.path.join(folder, "pulley_bias_fit.spice")
         with open(card, "w") as handle:
             handle.write("* loop model parameters, written by pulley.model\n" + model_card(values) + "\n")
         view = _header([header, os.path.join(ROOT, "model", "pulley_bias.spice"), card,
                         os.path.join(bench, "pb_bitcell.spice"), os.path.join(bench, "pb_array.spice")])
         run_deck(folder, "model_wake", wake_deck(view, True))
-        run_deck(folder, "core_wake", wake_deck(core, False))
         model = wake_us(folder, "model_wake", vdd)
         transistors = wake_us(folder, "core_wake", vdd, "v(xdut.xcore.bias_ok)")
         settled = settled_error_mv(settled_well(folder, "model_wake"), settled_well(folder, "core_wake"))
