@@ -100,7 +100,7 @@ The loop bench moved its shift source with six linear steps and printed a margin
 Balance bench convergence
 -------------------------
 
-In signoff's runs every point of the balance sweep needed gmin stepping, and a mismatch sample took 20 to 70 s, although the same deck ran in 2 to 5 s from a shell. Parking the op-amp, whose output flipped at the balance point, did not remove the stepping, so the cause lies elsewhere and is not known. The op-amp is still parked in the balance bench, because it only loads DETECT there.
+In signoff's runs every point of the balance sweep needed gmin stepping, and a mismatch sample took 20 to 70 s, although the same deck ran in 2 to 5 s from a shell. The shell runs had left out the kit's ``ngbehavior=hsa`` set-up, which also sets the 1 um scale, so they were not the same circuit. With the set-up that signoff writes, each point of the sweep takes about 380 Newton iterations with the whole sense chain and about 70 with pb_bias alone, whose node voltages do not move with the swept well at all; a single diode-connected nfet_01v8 takes 8. Raising itl2 to 200 and 500 only made each point slower, and rshunt = 1e12 removed the gmin stepping but not the iterations, so the cause is not known. The balance bench and the model's detector deck now sweep in 10 mV steps instead of 5 mV: over the 99 balance runs of one sign-off the interpolated balance moves at most 0.1 mV and k_det 0.1 %. With the model's independent block decks run side by side, ``signoff run signoff/pulley_bias.toml`` fell from 25.4 to 13.6 minutes on 8 cores. The op-amp is still parked in the balance bench, because it only loads DETECT there.
 
 Wide devices and long resistors split for layout
 ------------------------------------------------
@@ -168,15 +168,20 @@ The fitted well pole fell to 2816 kHz at ss_cold, where the PTAT bias runs the o
 Supply step through the detector's divider
 ------------------------------------------
 
-The first supply_step run moved the well by +38.9 and -23.8 mV at tt and +39.6 and -29.5 mV at ff_hot. The output stage, bias and VLIM together accounted for less than 5 mV. The rest came from pb_det: the k divider's capacitance to VSS held its tap while P1's source moved with VDD, so P1's drive swung by about 65 mV on each edge and DETECT with it. The divider now sits in an n-well tied to VDD, and the well moves by -2.9 mV at tt and -4.7 mV at ff_hot (schematic).
+The first supply_step run moved the well by +38.9 and -23.8 mV at tt and +39.6 and -29.5 mV at ff_hot. The output stage, bias and VLIM together accounted for less than 5 mV. The rest came from pb_det: the k divider's capacitance to VSS held its tap while P1's source moved with VDD, so P1's drive swung by about 65 mV on each edge and DETECT with it. The divider now sits in an n-well tied to VDD, and the well moves by -2.9 mV at tt and -4.7 mV at ff_hot (schematic). With the drawn cells extracted it moves by +4.1 and -6.8 mV at tt and by +4.6 and -8.7 mV at ff_hot (``signoff run signoff/pulley_bias.toml``).
 
 Limit loop at sf
 ----------------
 
-The limit stage is proportional, so the clamp settles where its steering balances the first stage's push. In the limit bench the detector's well is held at -0.8 V. At fs that steers the first stage fully, but at sf DETECT sits only 56 mV above REF, the first stage pushes with about a fifth of its tail, and the clamp settles lower on the limit pair's knee. At sf the clamp holds the well 39 mV below VLIM, so the bench's 15 mV band is not reached and no margin is printed. The attempts, each on the schematic at fs and sf:
+The limit stage is proportional, so the clamp settles where its steering balances the first stage's push. In the limit bench the detector's well is held at -0.8 V. At fs that steers the first stage fully, but at sf DETECT sits only 56 mV above REF, the first stage pushes with about a fifth of its tail, and the clamp settles lower on the limit pair's knee. At sf the clamp holds the well 39 mV below VLIM on the schematic and 43 mV below it with the drawn cells extracted (0.344 V against 0.387 V), so the bench's 15 mV band is not reached and no margin is printed. The attempts, each on the schematic at fs and sf:
 
 - Without the limit pair's degeneration the clamp sits 31 mV below VLIM at sf, and the refresh peak at fs rises to 0.398 V.
 - With twice the steering gain the clamp levels at fs and sf lie 19 mV apart, but the limit loop's margin at fs with 50 pF falls to 49.4 deg and the refresh peak to 0.407 V.
 - With four times the steering gain they lie 6 mV apart, but the clamp at fs falls to 0.346 V and would need a dead zone moved by more than the peak margin allows.
 
 The row stays in ``signoff/pending``. The generator never reaches the clamp at sf in use, because the well rails at 0 V there.
+
+Preset of the class-AB stage rings
+----------------------------------
+
+Read from the refresh bench with OUT, preset and run saved (``signoff run signoff/pulley_bias.toml`` decks, drawn cells extracted), the preset follower no longer settles OUT on the held well as it did with the class-A output. At tt OUT swings between about 0 and 0.58 V in the preset window, every 40 to 80 ns, and is 0.141 V when the switch closes, against a held well of 0.157 V. At ff_hot it settles, but 35 mV above the held well (0.196 against 0.161 V), and the refresh then overshoots to 0.239 V against a settled 0.203 V before it comes back within 5 mV 1.43 us after EN. The follower drives the sink's gate with about 100 uA each way; the likely cause is the class-AB mirror and Cc, whose nulling resistor the preset shorts, adding a second pole to the follower's loop, which no loop analysis of the preset has confirmed yet. Deleting the nulling resistor's switch from the extracted netlist, so that Rz stays in place during the preset, left the swings (0.12 to 0.45 V at tt) and made the tt refresh overshoot to 0.218 V, so that switch is not the cause alone. OUT also stays near 0 V for the first 0.35 us of the preset window, before the follower's tail carries its current. Every refresh, wake and start-up row is still met, because the switch closes with OUT within a few tens of mV of the well and the main loop takes over, but the preset does not do what its comment says. It is not mended in this issue: the fix, a slower or damped follower loop, changes pb_ota's drawn preset and each transient row with it.

@@ -410,3 +410,26 @@ def test_settled_error_is_model_minus_core_over_the_last_2us(blocks):
     assert model_v == pytest.approx(0.212, abs=1e-6)
     assert model.settled_error_mv(model_v, core_v) == pytest.approx(7.0, abs=1e-3)
     assert model.settled_error_mv(core_v, model_v) == pytest.approx(-7.0, abs=1e-3)
+
+
+# Block decks run side by side
+
+def test_side_by_side_decks_all_run_and_the_first_failure_in_list_order_is_raised(monkeypatch):
+    ran = []
+
+    def fake_run_deck(folder, name, text):
+        ran.append(name)
+        if name in ("second", "fourth"):
+            raise model.ModelError(f"ngspice failed on {name}")
+
+    monkeypatch.setattr(model, "run_deck", fake_run_deck)
+    with pytest.raises(model.ModelError, match="second"):
+        model.run_decks("folder", [("first", ""), ("second", ""), ("third", ""), ("fourth", "")])
+    assert sorted(ran) == ["first", "fourth", "second", "third"]
+
+
+def test_side_by_side_decks_pass_when_every_deck_runs(monkeypatch):
+    ran = []
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: ran.append((folder, name, text)))
+    model.run_decks("folder", [("a", "deck a"), ("b", "deck b")])
+    assert sorted(ran) == [("folder", "a", "deck a"), ("folder", "b", "deck b")]
