@@ -453,10 +453,18 @@ def fit_steps(folder, gm1):
         require_bias(read(folder, name), f"the {name} deck")
     plot = read(folder, "step_large")
     slew = rate(plot.axis, plot.trace("v(out)").real, SLEW_FROM_V, SLEW_TO_V)
-    plot = read(folder, "step_linear")
     itail = slew * MILLER_F
-    figures = {"slew_v_per_us": slew * US, "itail": itail,
-               "linear_v_per_us": rate(plot.axis, plot.trace("v(out)").real, SLEW_FROM_V, SLEW_TO_V) * US}
+    figures = {"slew_v_per_us": slew * US, "itail": itail}
+
+    # the small step's rate is printed only, and only where OUT passes both levels: at fs, 1.98 V
+    # and 85 C the limit stage already steers at 0.25 V and the small step stops short of 0.29 V
+    plot = read(folder, "step_linear")
+    linear = plot.trace("v(out)").real
+    if linear.max() > SLEW_TO_V:
+        figures["linear_v_per_us"] = rate(plot.axis, linear, SLEW_FROM_V, SLEW_TO_V) * US
+    else:
+        print(f"model: the {LINEAR_STEP_V:g} V step leaves OUT at {linear.max():.3f} V, short of "
+              f"{SLEW_TO_V:g} V, so no linear rate is printed", file=sys.stderr)
 
     # clamp level at two input steps
     levels = {}
@@ -596,10 +604,11 @@ def main(argv=None):
     figures = dict(values)
     figures.update({"well_pole_khz": fits[3]["well_pole_hz"] / 1e3, "a0_db": 20 * math.log10(abs(fits[2]["a0"])),
                     "unity_khz": fits[2]["unity_hz"] / 1e3, "slew_v_per_us": fits[4]["slew_v_per_us"],
-                    "linear_v_per_us": fits[4]["linear_v_per_us"], "vlim_v": fits[1]["vlim"],
+                    "vlim_v": fits[1]["vlim"],
                     "wake_core_us": transistors, "wake_model_us": model,
                     "wake_error_pct": wake_error_pct(model, transistors), "settled_error_mv": settled})
     figures.update({name: fits[1][name] for name in ("pws_v", "k_det") if name in fits[1]})
+    figures.update({name: fits[4][name] for name in ("linear_v_per_us",) if name in fits[4]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

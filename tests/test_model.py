@@ -350,6 +350,17 @@ def test_step_fits_follow_a_doubled_tail(blocks):
     assert found["tau_lim"] == pytest.approx(OVERSHOOT / (2 * SLEW) + 1e-9, rel=1e-2)
 
 
+def test_small_step_short_of_the_upper_level_prints_no_linear_rate(blocks):
+    time = np.arange(0.0, 8 * US, 2e-9)
+    blocks["step_large"] = transient(time, slewing(time, clamp_level(0.6), SLEW, OVERSHOOT))
+    blocks["step_clamp"] = transient(time, slewing(time, clamp_level(0.2), SLEW))
+    blocks["step_linear"] = transient(time, slewing(time, 0.254, 0.05e6))
+    found = model.fit_steps("folder", GM1)
+    assert "linear_v_per_us" not in found
+    assert found["itail"] == pytest.approx(ITAIL, rel=1e-3)
+    assert found["vclamp"] == pytest.approx(VCLAMP, abs=1e-5)
+
+
 def test_clamp_level_falling_with_the_step_fails(blocks):
     time = np.arange(0.0, 8 * US, 2e-9)
     blocks["step_large"] = transient(time, slewing(time, 0.37, SLEW))
