@@ -1,9 +1,9 @@
 pulley-bias datasheet
 =====================
 
-pulley-bias holds the isolated p-well of an SRAM array at the forward bias that cancels the die's NMOS-to-PMOS threshold skew. A Vth-drop detector, whose sensing NMOS (N1) sits in the driven well, sets DETECT at mid-supply when the die shows the typical skew. A two-stage Miller op-amp compares DETECT with a half-supply reference and drives the well through an NMOS hold switch. Forward bias lowers the NMOS threshold and pulls DETECT down, so the loop settles where the detector sees the typical skew. At a die whose skew cannot be cancelled within the range, the well rails at 0 V or at VLIM, on the side that reduces the skew.
+pulley-bias holds the isolated p-well of an SRAM array at the forward bias that cancels the die's NMOS-to-PMOS threshold skew. A Vth-drop detector, whose sensing NMOS (N1) sits in the driven well, sets DETECT at mid-supply when the die shows the typical skew. A two-stage Miller op-amp with a class-AB output compares DETECT with a half-supply reference and drives the well through an NMOS hold switch. Forward bias lowers the NMOS threshold and pulls DETECT down, so the loop settles where the detector sees the typical skew. At a die whose skew cannot be cancelled within the range, the well rails at 0 V or at VLIM, on the side that reduces the skew.
 
-When EN falls, the hold switch opens at once and the generator powers down about 45 ns later, so the well keeps its charge until the next refresh.
+When EN falls, the hold switch opens first and the generator then powers down, so the well keeps its charge until the next refresh.
 
 Ports
 -----
@@ -29,10 +29,36 @@ Ports
 
 The array's deep n-well must be tied to VDD outside the IP.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Note
+   * - VDD
+     - 1.62 to 1.98 V
+     - The array's supply moves with VDD. bias_ok waits for VDD above 1.46 to 1.55 V (bias_ok_supply row), so the loop does not run below that
+   * - Temperature
+     - 0 to 85 C
+     - ss_cold runs at 0 C and 1.62 V, ff_hot at 85 C and 1.98 V
+   * - Well load
+     - 20 to 100 pF plus the array
+     - The loop bench runs 20, 50 and 100 pF; every other bench runs 50 pF plus the bench array
+   * - Array on the well
+     - the bench array: 256 six-transistor cells of the bench's bit cell, about 1.0 pF of well capacitance
+     - Its junctions leak 1.1 nA at 0.2 V and 95 nA at 0.39 V at 27 C, and 53 nA and 6.4 uA at 85 C (``make array-check``, tt)
+
+The hold figures hold for the bench array on 50 pF. The droop rate is the leakage into the well over the well's capacitance, so the longest hold scales as C_well / I_leak: a well of twice the capacitance holds twice as long, and an array that leaks four times as much (four times as many cells, at the same held well and temperature) holds a quarter as long. The array's junction leakage rises steeply with temperature and with the held well, so scale from the corner and temperature at which your array is held. The loop's own rows (phase margin, wake-up) hold for 20 to 100 pF of total well capacitance.
+
 Operation
 ---------
 
-On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current (bias_ok), the op-amp's output gate is preset by a gated follower, so that OUT meets the held well without drawing charge from it. The op-amp then runs, and the hold switch closes about 25 ns later. The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down about 45 ns later.
+On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current and VDD is above about 1.5 V (bias_ok), the op-amp's output is preset by a gated follower, so that OUT meets the held well before the switch closes. The op-amp then runs, and the hold switch closes about 25 ns later (the ``model`` bench's sequence simulation). The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down after a short delay in pb_ctl; no bench measures that delay.
+
+The op-amp's first stage is an NMOS pair with degeneration. It drives the gate of the NMOS sink, which is also the Miller node; a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share about 26 uA at rest. The PMOS gate hangs from VDD through that mirror, so it follows a fast supply step. A PMOS limit stage compares the well with VLIM and steers the first stage and a shunt out of OUT, so the well stops at VLIM on the high side.
 
 Sources of the figures
 ----------------------
@@ -40,6 +66,7 @@ Sources of the figures
 Every figure below names the run that printed it and its source:
 
 - **extracted** figures come from ``signoff run signoff/pulley_bias.toml``, with pb_ota, pb_det and pb_hold simulated as netlists extracted from their layouts (capacitance only) and pb_bias, pb_vlim, pb_ref and pb_ctl as schematics with estimated wire loads. The load is the folded 16 by 16 array of the bench's 6T cell on the well and 50 pF. ``doc/results.rst`` gives every figure of every bench at every corner from that run.
+- **schematic** figures come from the schematic netlists alone; only the tracking ratios are of this kind, from ``signoff sim signoff/pulley_bias.toml tracking``.
 - **model** figures come from the Verilog-A model ``model/pulley_bias.va``, with its parameters fitted by the ``model`` bench at that corner from block simulations of the same netlists.
 
 Signoff's own table labels every row "schematic" while any cell of the configuration is undrawn, although the three drawn cells ran extracted.
@@ -47,7 +74,7 @@ Signoff's own table labels every row "schematic" while any cell of the configura
 Wake-up timing
 --------------
 
-The time line runs from the EN midpoint. bias_ok, the end of the preset and the switch closing come from the ``model`` bench's sequence simulation (pb_ctl, pb_bias, pb_vlim, pb_ref and pb_det with the op-amp and switch as load, loop open). Settled is the last time that the well lies more than 5 mV from its final value, from the ``wake`` bench with the well starting at 0 V (extracted).
+The time line runs from the EN midpoint. bias_ok, the end of the preset and the switch closing come from the ``model`` bench's sequence simulation (pb_ctl, pb_bias, pb_vlim, pb_ref and pb_det with the op-amp and switch as load, loop open, drawn cells extracted). Settled is the last time that the well lies more than 5 mV from its final value, from the ``wake`` bench with the well starting at 0 V (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -59,33 +86,42 @@ The time line runs from the EN midpoint. bias_ok, the end of the preset and the 
      - sf
      - fs
    * - bias_ok
-     - 0.15
-     - 0.23
-     - 0.12
-     - 0.15
-     - 0.16
+     - 0.28
+     - 0.46
+     - 0.22
+     - 0.29
+     - 0.28
    * - Preset ends, op-amp runs
-     - 0.86
-     - 1.10
-     - 0.72
-     - 0.93
-     - 0.80
+     - 0.98
+     - 1.33
+     - 0.83
+     - 1.07
+     - 0.92
    * - Hold switch closes
-     - 0.88
-     - 1.13
-     - 0.76
-     - 0.96
-     - 0.82
+     - 1.00
+     - 1.36
+     - 0.86
+     - 1.09
+     - 0.94
    * - Well settled within 5 mV (wake_us)
-     - 2.65
-     - 4.23
-     - 1.79
-     - 1.28
-     - 1.50
+     - 2.95
+     - 4.09
+     - 2.00
+     - 0
+     - 1.96
 
 .. image:: wake_corners.png
 
-At sf the well stays at 0 V, and the wake-up is set by a 9 mV bump when the switch closes. At fs the well slews to VLIM and overshoots to 0.3997 V before the clamp holds it. A refresh from a held well settles within 1.3 us at every corner (``refresh`` bench, extracted).
+At sf the well stays at 0 V and never leaves the 5 mV band, so wake_us is 0. At fs the well slews to VLIM and stops at 0.383 V, where the clamp holds it.
+
+Using the generator
+-------------------
+
+- **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.95 us at tt, 4.09 us at ss_cold, 2.00 us at ff_hot and 1.96 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; 5 us of EN high covers every corner.
+- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.47 us after EN at tt, 1.53 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.27 us at fs (refresh_time, extracted). Hold EN high for at least 2 us for each refresh. At ff_hot the refresh overshoots to 0.239 V for about 0.3 us before it settles (see Known limitations).
+- **Longest EN low.** The hold bench gives the time to 20 mV of droop after EN falls, with the bench array on 50 pF: more than 101 us at tt, ss_cold and sf, 19.9 us at ff_hot, 14.2 us at fs, and 0.21 us at fs, 1.98 V, 85 C. Scale it by C_well / I_leak for your array (Operating conditions), and size the refresh interval from the worst die and temperature that your product must serve.
+- **fs at 1.98 V and 85 C.** The well rails at VLIM and droops 133 mV in 10 us, so no useful hold exists there: keep EN high while the die may sit at that condition.
+- **Supply.** The generator needs VDD above 1.62 V. If VDD falls below about 1.46 to 1.55 V, bias_ok falls and the loop stops; raise EN again, or keep it high, and the sequence restarts when VDD returns.
 
 Longest hold between refreshes
 ------------------------------
@@ -100,33 +136,33 @@ The longest hold is the time for the well to droop by 20 mV with EN low (hold_us
      - Droop in 10 us (mV)
      - Longest hold (us)
    * - tt
-     - 0.205
-     - 2.9
+     - 0.195
+     - 3.0
      - more than 101
    * - ss_cold
-     - 0.222
-     - 3.1
+     - 0.203
+     - 3.2
      - more than 101
    * - ff_hot
-     - 0.207
-     - 15.9
-     - 13.8
+     - 0.203
+     - 12.3
+     - 19.9
    * - sf
      - 0.000
-     - 2.5
+     - 1.9
      - more than 101
    * - fs
-     - 0.387
-     - 19.9
-     - 10.1
+     - 0.383
+     - 15.9
+     - 14.2
    * - fs, 1.98 V, 85 C
-     - 0.385
-     - 146
-     - 0.15
+     - 0.381
+     - 133
+     - 0.21
 
-On the model (``make duty-cycle``, fitted at each condition), the well at ff_hot, 1.98 V and 85 C stays within 17.1 mV of its settled value through 1 ms of 11.3 us holds and 5 us refreshes, and the model's longest hold there is 14.2 us against the hold bench's 13.8 us. At fs, 1.98 V and 85 C no hold keeps the well within 20 mV, because the floating well droops another 45 mV between EN rising and the switch closing 0.87 us later.
+On the model (``make duty-cycle``, fitted at each condition), the well at ff_hot, 1.98 V and 85 C stays within 17.1 mV of its settled value through 1 ms of 16.0 us holds and 5 us refreshes, and the model's longest hold there is 20.0 us against the hold bench's 19.9 us. At fs, 1.98 V and 85 C no hold keeps the well within 20 mV, because the floating well droops another 36 mV between EN rising and the switch closing 0.97 us later.
 
-The droop follows the array's junction leakage, which grows steeply with temperature and with the well's forward bias, so the hot corners and the corners that rail at VLIM hold the shortest. Size the refresh interval from the worst die that your product must serve, not from tt. ``doc/hold_temperature.rst`` gives the longest hold against temperature at each corner from the model (``make hold-temperature``). At 85 C it is 14.2 to 15.0 us at tt, ss_cold and ff_hot and 0.2 us at fs, and at 27 C more than 1 ms except at fs (11.6 us) and sf, where the 0 V well rises 20 mV in 666 us. ``doc/duty_cycle.rst`` gives a long record of hold and refresh.
+The droop follows the array's junction leakage, which grows steeply with temperature and with the well's forward bias, so the hot corners and the corners that rail at VLIM hold the shortest. Size the refresh interval from the worst die that your product must serve, not from tt. ``doc/hold_temperature.rst`` gives the longest hold against temperature at each corner from the model (``make hold-temperature``). At 85 C it is 18.2 to 20.7 us at tt, ss_cold and ff_hot and 0.2 us at fs, and at 27 C more than 1 ms at tt and ss_cold, 891 us at ff_hot (where the well rises), 15.0 us at fs, and 663 us at sf, where the 0 V well rises 20 mV. ``doc/duty_cycle.rst`` gives a long record of hold and refresh.
 
 Performance
 -----------
@@ -144,11 +180,11 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - fs
      - Limit
    * - residual, 3 sigma of 30 samples (mV)
-     - -3.8 to 6.6
-     - -4.0 to 7.1
-     - -3.8 to 6.0
-     -
-     -
+     - -4.6 to 10.8
+     - -5.8 to 10.9
+     - -2.8 to 11.4
+     - 
+     - 
      - 15 (stretch 6)
    * - rail (rail_ok)
      - 1
@@ -158,33 +194,40 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 1
      - 1
    * - wakeup (us)
-     - 2.65
-     - 4.23
-     - 1.79
-     - 1.28
-     - 1.50
+     - 2.95
+     - 4.09
+     - 2.00
+     - 0
+     - 1.96
      - 5
    * - phase_margin, 20 to 100 pF (deg)
-     - 80.7 to 91.6
-     - 85.6 to 93.3
-     - 73.7 to 88.0
-     - 88.9 to 91.6
-     - 59.3 to 83.2
+     - 83.4 to 92.4
+     - 85.9 to 93.2
+     - 78.2 to 89.6
+     - 89.5 to 91.7
+     - 61.9 to 83.7
      - 50
    * - phase_margin_low_well, 0.05 V well (deg)
-     - 85.9 to 91.0
-     - 88.3 to 92.1
-     - 82.8 to 88.9
-     - 91.1 to 92.3
-     - 69.0 to 81.9
+     - 85.5 to 92.5
+     - 87.5 to 93.3
+     - 81.7 to 90.0
+     - 91.5 to 93.2
+     - 66.1 to 84.1
      - 50
    * - limit_margin, 20 to 100 pF (deg)
-     - 68.8 to 91.6
-     - 76.1 to 100.0
-     - 64.2 to 81.8
+     - 75.3 to 100.2
+     - 84.0 to 109.0
+     - 70.8 to 93.1
      - not measured
-     - 56.2 to 64.8
+     - 67.0 to 91.0
      - 50
+   * - Clamp level in the limit bench (V)
+     - 0.380
+     - 0.378
+     - 0.381
+     - 0.344
+     - 0.384
+     - 
    * - bias_startup, t90 (us)
      - 0
      - 0
@@ -192,6 +235,13 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0
      - 0
      - 2
+   * - bias_ok_supply, VDD at bias_ok on the ramp (V)
+     - 1.51
+     - 1.51
+     - 1.52
+     - 1.55
+     - 1.46
+     - 1.60
    * - startup_current (uA)
      - 11.9
      - 11.7
@@ -200,46 +250,60 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 13.7
      - 5 to 20
    * - startup_peak (V)
-     - 0.244
-     - 0.222
-     - 0.260
-     - 0.019
-     - 0.420
+     - 0.195
+     - 0.203
+     - 0.205
+     - 0.010
+     - 0.396
      - 0.40
    * - hold_droop (mV)
-     -
-     -
-     - 15.9
-     -
-     -
+     - 
+     - 
+     - 12.3
+     - 
+     - 
      - 20
    * - hold_droop_fs_hot, 1.98 V, 85 C (mV)
-     -
-     -
-     -
-     -
-     - 146
+     - 
+     - 
+     - 
+     - 
+     - 133
      - 20
    * - active_current (uA)
-     - 160.2
-     -
-     -
-     -
-     -
-     - 220
+     - 98.7
+     - 
+     - 138.5
+     - 
+     - 
+     - 220; 100 for the p-well loop at tt
    * - powerdown_current (uA)
-     -
-     -
-     - 0.558
-     -
-     -
-     - 1
+     - 0.013
+     - 
+     - 0.573
+     - 
+     - 
+     - 1 at ff_hot
+   * - supply_step_rise, well rise on a 0.18 V supply step (mV)
+     - 4.1
+     - 
+     - 4.6
+     - 
+     - 
+     - 20
+   * - supply_step_fall, well fall on the same step (mV)
+     - -6.8
+     - 
+     - -8.7
+     - 
+     - 
+     - -20
    * - function_tt, settled well (V)
-     - 0.205
-     -
-     -
-     -
-     -
+     - 0.195
+     - 
+     - 
+     - 
+     - 
      - 0.175 to 0.225
    * - function (in_control)
      - 1
@@ -249,61 +313,61 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 1
      - 1
    * - Settled well (V)
-     - 0.205
-     - 0.222
-     - 0.207
+     - 0.195
+     - 0.203
+     - 0.203
      - 0.000
-     - 0.387
-     -
+     - 0.383
+     - 
    * - wake_peak (V)
-     - 0.205
-     - 0.222
-     - 0.207
-     - 0.009
-     - 0.3997
+     - 0.195
+     - 0.203
+     - 0.203
+     - 0.004
+     - 0.383
      - 0.40
    * - refresh_peak (V)
-     - 0.207
-     - 0.223
-     - 0.209
-     - 0.009
-     - 0.3997
+     - 0.195
+     - 0.205
+     - 0.239
+     - 0.004
+     - 0.395
      - 0.40
    * - refresh_dip (mV)
-     - 0.12
-     - 0.28
-     - 0.34
-     - 0.05
-     - 0.69
+     - 0.09
+     - 0.07
+     - 0.29
+     - 0.03
+     - 0.57
      - 20
    * - refresh_time (us)
-     - 0
-     - 0
-     - 0.77
-     - 1.22
-     - 0.87
+     - 1.47
+     - 1.53
+     - 1.43
+     - 1.10
+     - 1.27
      - 5
    * - balance_tt, ss_cold, ff_hot, 3 sigma of 30 samples (V)
-     - 0.192 to 0.217
-     - 0.201 to 0.247
-     - 0.187 to 0.223
-     -
-     -
+     - 0.187 to 0.206
+     - 0.188 to 0.225
+     - 0.186 to 0.219
+     - 
+     - 
      - 0.175 to 0.225, 0.05 to 0.33, 0.05 to 0.23
    * - Detector balance, nominal (V)
+     - 0.198
+     - 0.206
      - 0.205
-     - 0.223
-     - 0.207
      - below 0
      - above 0.45
-     -
+     - 
    * - k_det (V/V)
-     - -1.31
-     - -1.02
-     - -1.63
-     - -3.56
-     - -0.37
-     -
+     - -1.46
+     - -1.21
+     - -1.77
+     - -4.05
+     - -0.43
+     - 
    * - vlim (V)
      - 0.390
      - 0.385
@@ -312,20 +376,27 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0.392
      - 0.38 to 0.40
    * - model_agreement, wake_error_pct (%)
-     - 4.9
-     - -2.1
-     - 8.7
-     - 12.7
-     - -13.9
+     - 7.8
+     - 14.5
+     - 14.5
+     - 0
+     - -16.9
      - 15
+   * - model_well_pole, fitted (kHz)
+     - 3798
+     - 3017
+     - 4630
+     - 3745
+     - 3843
+     - 3000
 
-A refresh time of 0 means that the well never left the 5 mV band. At tt the nominal balance is 0.203 and 0.204 V at 0 and 85 C (balance_temperature) and 0.203 and 0.208 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The active current is 221.8 uA at ff_hot, where no limit applies, and the power-down current is 0.005 uA at tt.
+At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperature) and 0.195 and 0.200 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The supply step falls 0.18 V in 10 ns, stays low for 2 us and recovers in 10 ns, with the array's supply moving with VDD; the rows are judged at tt and ff_hot, where the well regulates.
 
 .. image:: balance_temperature.png
 
 .. image:: loop_gain.png
 
-The stretch rows are printed and gate nothing. The residual's 6 mV row is missed at tt and ss_cold (6.6 and 7.1 mV). The read static noise margin of the bench cell (``snm`` bench, tt run, extracted) spreads 87.5 mV over tt, fs and sf with the loop and 126.7 mV with a fixed 0.2 V well, a ratio of 0.69 against 0.5. The well alone cannot do better, because at fs and sf it sits at its rails and the PMOS sets most of the spread (see the design notes).
+The stretch rows are printed and gate nothing. The residual's 6 mV row is missed at tt, ss_cold and ff_hot (10.8, 10.9 and 11.4 mV): the class-AB stage's floor and fold mirror add a few mV of systematic offset to a mismatch spread that the budget below puts at 6.7 mV. The read static noise margin of the bench cell (``snm`` bench, tt run, extracted) spreads 88.0 mV over tt, fs and sf with the loop and 126.7 mV with a fixed 0.2 V well, a ratio of 0.69 against 0.5. The well alone cannot do better, because at fs and sf it sits at its rails and the PMOS sets most of the spread (see the design notes).
 
 Error budget
 ------------
@@ -339,9 +410,9 @@ Error budget
      - Predicted, 3 sigma (mV)
      - Simulated (mV)
      - Run
-   * - Op-amp input pair and mirror offset
-     - 4.08 (root sum of squares of 1.59 and 3.76)
-     - -3.5 to 5.9 at tt, -3.6 to 6.4 at ss_cold
+   * - Op-amp input pair, load mirror and fold mirror offset
+     - 6.46 (root sum of squares of 1.59, 5.31 and 3.31)
+     - -2.6 to 10.9 at tt, -3.7 to 11.4 at ss_cold
      - ``signoff run signoff/pb_ota.toml``, extracted
    * - REF divider mismatch
      - 1.60
@@ -352,11 +423,83 @@ Error budget
      - in the residual below
      -
    * - Total residual
-     - 5.87
-     - -3.8 to 6.6 at tt, -4.0 to 7.1 at ss_cold
+     - 8.14
+     - -4.6 to 10.8 at tt, -5.8 to 10.9 at ss_cold, -2.8 to 11.4 at ff_hot
      - ``signoff run signoff/pulley_bias.toml``, extracted
 
-The detector's own mismatch moves the balance point instead of the residual. Its spread is 0.192 to 0.217 V at tt (balance_tt).
+The simulated spread sits about 3 mV above the budget's centre, the systematic offset of the class-AB floor that the budget's 1 mV allowance does not cover. The detector's own mismatch moves the balance point instead of the residual. Its spread is 0.187 to 0.206 V at tt (balance_tt).
+
+Tracking
+--------
+
+The ``tracking`` bench (``signoff sim signoff/pulley_bias.toml tracking``, pb_det's schematic devices and the bench cell's devices at their drawn sizes) finds each device's threshold at a constant current per square and prints its shift from tt at the same temperature and supply. The detector's N1 moves 0.40 times as much as the bench cell's pull-down at every corner, and its P1 0.21 to 0.35 times as much as the pull-up. Of the bench cell's NMOS-minus-PMOS skew the detector sees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio, detector shift over array shift
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - N1 over pull-down (ratio_n)
+     - 0.40
+     - 0.40
+     - 0.40
+     - 0.40
+   * - P1 over pull-up (ratio_p)
+     - 0.23
+     - 0.21
+     - 0.34
+     - 0.35
+   * - Skew, N1 minus P1 over pull-down minus pull-up (ratio_skew)
+     - 0.09
+     - 0.10
+     - 0.36
+     - 0.36
+
+The kit scales each device's corner shift down with its size, and the detector's devices are long and wide for 1 mV of mismatch, so the loop cancels about a third of the array's skew at sf and fs. At ss_cold and ff_hot the kit moves both device types the same way, and the detector sees that common shift as a tenth of a skew. The n-well loop of the next issue is to act on the PMOS side.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Note
+   * - SPICE, every cell
+     - ``cells/pb_bias.spice``, ``pb_vlim``, ``pb_ref``, ``pb_det``, ``pb_ota``, ``pb_hold``, ``pb_ctl``, then ``pb_core`` and ``pulley_bias``
+     - Hand-written subcircuits on the kit's devices, with the drawn fingers and resistor segments
+   * - GDS, pb_ota
+     - ``build/gds/pb_ota.gds`` from ``make gds``
+     - 101.5 by 217.7 um, 22099 um2
+   * - GDS, pb_det
+     - ``build/gds/pb_det.gds``
+     - 85.9 by 244.6 um, 21014 um2
+   * - GDS, pb_hold
+     - ``build/gds/pb_hold.gds``
+     - 14.6 by 17.9 um, 262 um2
+   * - Verilog-A model
+     - ``model/pulley_bias.va`` and its model-view subcircuit ``model/pulley_bias.spice``
+     - Compiled by ``make model``; parameters from the ``model`` bench at each corner
+   * - Not provided yet
+     - top-level GDS, LEF, Liberty
+     - pb_bias, pb_vlim, pb_ref and pb_ctl are not drawn, so there is no top-level layout or abstract
+
+The areas are the ones that ``signoff run`` prints for each drawn cell's own configuration (pb_ota.area_um2, pb_det.area_um2, pb_hold.area_um2). The GDS is built, not committed.
+
+Layout
+------
+
+Each drawn cell passes DRC in Magic and the kit's KLayout deck and LVS against its schematic, and ends SIGNOFF PASS in its own configuration. The plots are written by ``make layout-plots`` from the GDS.
+
+.. image:: layout_pb_ota.png
+
+.. image:: layout_pb_det.png
+
+.. image:: layout_pb_hold.png
 
 The loop model
 --------------
@@ -373,50 +516,57 @@ The loop model
      - sf
      - fs
    * - Core wake-up, extracted (us)
-     - 2.65
-     - 4.23
-     - 1.79
-     - 1.28
-     - 1.50
+     - 2.95
+     - 4.09
+     - 2.00
+     - 0
+     - 1.96
    * - Model wake-up (us)
-     - 2.78
-     - 4.14
-     - 1.95
-     - 1.44
-     - 1.29
+     - 3.18
+     - 4.68
+     - 2.30
+     - 0
+     - 1.63
    * - wake_error_pct (%)
-     - 4.9
-     - -2.1
-     - 8.7
-     - 12.7
-     - -13.9
+     - 7.8
+     - 14.5
+     - 14.5
+     - 0
+     - -16.9
+   * - Settled well, model minus core (mV)
+     - -1.1
+     - -0.9
+     - -0.7
+     - 0.0
+     - -1.6
    * - Well pole, fitted (kHz)
-     - 3886
-     - 3424
-     - 4473
-     - 3870
-     - 3900
+     - 3798
+     - 3017
+     - 4630
+     - 3745
+     - 3843
    * - Op-amp unity-gain frequency (kHz)
-     - 360
-     - 282
-     - 460
-     - 360
-     - 359
+     - 266
+     - 206
+     - 345
+     - 265
+     - 266
    * - Slew rate (V/us)
-     - 0.97
-     - 0.66
-     - 1.43
-     - 0.99
-     - 0.94
+     - 0.49
+     - 0.27
+     - 0.74
+     - 0.29
+     - 0.57
 
 .. image:: model_wake.png
 
-At fs the limit stage brakes the core's well short of its final level, and the well creeps the rest of the way while the first stage recovers from slewing; the model's first stage has no such memory, so the model is fast there. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole at tt falls from 3886 to 2052 kHz (``signoff sim signoff/pulley_bias.toml model --corner tt`` on a patched copy). On the same patched copy, ``signoff sim signoff/pulley_bias.toml loop --corner fs`` gives 44.1 deg of phase margin with 100 pF, and the fault check of ``signoff run signoff/pulley_bias.toml`` catches it.
+At fs the core's well stops about 10 mV short of the clamp and creeps the rest of the way for about 0.3 us while the first stage's idle load recovers through its quarter-unit bleeders; the model's first stage has no such memory, so the model is 16.9 % fast there and the model_agreement row is open. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole falls to 1555 to 2363 kHz over the corners (1948 kHz at tt), which fails the model_well_pole row, and the loop bench gives 47.6 deg of phase margin at fs with 100 pF, which fails phase_margin; the fault check of ``signoff run signoff/pulley_bias.toml`` runs both.
 
 Known limitations
 -----------------
 
-- On a supply ramp the well overshoots VLIM to 0.420 V at fs before it settles at 0.386 V (startup_peak).
-- At sf the clamp level lies 35 mV below VLIM, so the limit loop is not measured there (limit_margin).
-- At fs, 1.98 V and 85 C the well rails at VLIM and droops 146 mV in 10 us (hold_droop_fs_hot).
+- At sf the clamp level lies 43 mV below VLIM, so the limit loop is not measured there (limit_margin, open).
+- At fs, 1.98 V and 85 C the well rails at VLIM and droops 133 mV in 10 us (hold_droop_fs_hot, open).
+- At fs the model's wake-up is 16.9 % faster than the core's (model_agreement, open).
+- The preset follower does not settle OUT on the held well with the class-AB stage: at tt it swings OUT every 40 to 80 ns through the preset, and at ff_hot it leaves OUT 35 mV high, so a refresh from a well 45 mV low overshoots to 0.239 V for about 0.3 us (design notes). Every transient row is met.
 - pb_bias, pb_vlim, pb_ref and pb_ctl are not drawn yet.

@@ -16,29 +16,29 @@ The model carries the array's junctions as transistors, and the leakage of the h
      - 55 C (us)
      - 85 C (us)
    * - tt, 1.8 V
-     - 880.8, rising
+     - 858.7, rising
      - more than 1000
-     - 218.2
-     - 15.0
+     - 389.8
+     - 20.7
    * - ss_cold, 1.62 V
      - more than 1000
      - more than 1000
-     - 167.5
-     - 14.5
+     - 256.3
+     - 18.2
    * - ff_hot, 1.98 V
-     - 730.3, rising
-     - more than 1000
-     - 239.8
-     - 14.2
+     - 716.7, rising
+     - 891.5, rising
+     - 470.1
+     - 20.0
    * - sf, 1.8 V
-     - 673.7, rising
-     - 665.6, rising
-     - 653.0, rising
-     - 621.4, rising
+     - 668.1, rising
+     - 663.2, rising
+     - 650.3, rising
+     - 608.7, rising
    * - fs, 1.8 V
-     - 122.2
-     - 11.6
-     - 1.3
+     - 111.9
+     - 15.0
+     - 1.7
      - 0.2
 
 A hold marked rising ended with the well 20 mV above its held value, because there the net current into the well outweighs the array's forward leakage. Elsewhere the well when EN falls sets the droop, because the array's junctions leak exponentially with forward bias:
@@ -52,30 +52,30 @@ A hold marked rising ended with the well 20 mV above its held value, because the
      - 55 C (V)
      - 85 C (V)
    * - tt, 1.8 V
-     - 0.1985
-     - 0.2021
-     - 0.2038
-     - 0.2024
+     - 0.1858
+     - 0.1939
+     - 0.1992
+     - 0.2001
    * - ss_cold, 1.62 V
-     - 0.2141
-     - 0.2113
-     - 0.2077
-     - 0.2012
+     - 0.2023
+     - 0.2045
+     - 0.2050
+     - 0.2024
    * - ff_hot, 1.98 V
-     - 0.1865
-     - 0.1968
-     - 0.2032
-     - 0.2051
+     - 0.1750
+     - 0.1878
+     - 0.1977
+     - 0.2021
    * - sf, 1.8 V
-     - 0.0001
-     - 0.0001
-     - 0.0001
-     - 0.0001
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
    * - fs, 1.8 V
      - 0.3825
-     - 0.3821
-     - 0.3809
-     - 0.3777
+     - 0.3817
+     - 0.3807
+     - 0.3758
 
 .. image:: hold_temperature.png
    :alt: Longest hold against temperature at each corner
