@@ -14,12 +14,18 @@ xdiodep pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 xparkp pgate on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Start-up kick for the PMOS diode
 * One unit must pull the gates of every PMOS copy (about 2 pF) down by a volt, which takes a
-* microsecond at ss_cold. Until a two-unit copy of pgate overcomes a one-unit sink, kgate
-* sits low and xkick pulls pgate down; once pgate is at its level kgate goes to VDD and xkick
-* is off, with no crowbar left. kgate is parked low, ready for the next start.
+* microsecond at ss_cold. Until a two-unit copy of pgate overcomes one nbias unit, kgate sits
+* low, kickn is high and xkick pulls pgate down; once pgate carries about half its current kgate
+* goes to VDD and xkick is off, with no crowbar left. The sink hangs from nbias, which has
+* settled at bias_ok, so the kick does not stop early while ngate is still rising. The kick is an
+* NMOS with its gate at VDD: a PMOS kick with its source on pgate stalled at its own threshold,
+* 0.85 V at fs, 1.62 V, 0 C, and left pgate starting for 0.5 us of the 0.6 us preset.
+* kgate is parked low, ready for the next start.
 xksense kgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two units
-xksink kgate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit
-xkick kdrain kgate pgate VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xksink kgate nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one nbias unit
+xkinvn kickn kgate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkinvp kickn kgate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkick pgate kickn kdrain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pulls pgate down to its level in about 50 ns
 xkon kdrain on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ opens the kick while parked, so xparkp meets no pull-down
 xkpark kgate on_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

@@ -151,7 +151,7 @@ Class-AB output stage
 
 The first class-AB cut compensated indirectly, through a common-gate device in the first stage, so that the output gate would follow VDD. The load range of 20 to 100 pF put the second pole, which scales with Cc over the first stage's own capacitance, against the common-gate device's gm over Cc. Every tail tried (2, 4, 5 and 8 uA) either rang at about 6 MHz with 4 dB of gain margin or cut the common-gate device off on a large step, which overshot the well to 0.62 to 0.69 V. The stage is now Miller-compensated onto the sink's gate, which sits a threshold above VSS, while the output device's gate hangs from VDD through its own mirror. The supply_step bench shows the output stage, bias and VLIM together moving the well by less than 5 mV.
 
-The local PMOS bias started in about a microsecond at ss_cold, because one 1 uA unit had to pull the gates of every PMOS copy, about 2 pF, down by a volt. The first stage's tail was not running when the preset began, the preset follower left OUT 0.26 V above the held well, and the well overshot to 0.337 V (``wake`` at ss_cold, schematic). A start-up kick, which is on only while a two-unit copy of pgate is weaker than a quarter-unit sink, brings the wake-up at ss_cold from 3.17 to 1.93 us with no overshoot.
+The local PMOS bias started in about a microsecond at ss_cold, because one 1 uA unit had to pull the gates of every PMOS copy, about 2 pF, down by a volt. The first stage's tail was not running when the preset began, the preset follower left OUT 0.26 V above the held well, and the well overshot to 0.337 V (``wake`` at ss_cold, schematic). A start-up kick, which is on only while a two-unit copy of pgate is weaker than a quarter-unit sink, brings the wake-up at ss_cold from 3.17 to 1.93 us with no overshoot. Its PMOS pull-down later proved to stall at its own threshold at low supply and cold (Start-up kick stalled at its own threshold, below).
 
 At fs the target lies above VLIM, the first stage is steered fully and the limit stage must reverse it. The well first overshot to 0.477 V in the wake-up. The delay was found in three places, each measured on the schematic at fs:
 
@@ -181,7 +181,9 @@ The limit stage is proportional, so the clamp settles where its steering balance
 
 The row stays in ``signoff/pending``. The generator never reaches the clamp at sf in use, because the well rails at 0 V there.
 
-Preset of the class-AB stage rings
-----------------------------------
+Start-up kick stalled at its own threshold
+------------------------------------------
 
-Read from the refresh bench with OUT, preset and run saved (``signoff run signoff/pulley_bias.toml`` decks, drawn cells extracted), the preset follower no longer settles OUT on the held well as it did with the class-A output. At tt OUT swings between about 0 and 0.58 V in the preset window, every 40 to 80 ns, and is 0.141 V when the switch closes, against a held well of 0.157 V. At ff_hot it settles, but 35 mV above the held well (0.196 against 0.161 V), and the refresh then overshoots to 0.239 V against a settled 0.203 V before it comes back within 5 mV 1.43 us after EN. The follower drives the sink's gate with about 100 uA each way; the likely cause is the class-AB mirror and Cc, whose nulling resistor the preset shorts, adding a second pole to the follower's loop, which no loop analysis of the preset has confirmed yet. Deleting the nulling resistor's switch from the extracted netlist, so that Rz stays in place during the preset, left the swings (0.12 to 0.45 V at tt) and made the tt refresh overshoot to 0.218 V, so that switch is not the cause alone. OUT also stays near 0 V for the first 0.35 us of the preset window, before the follower's tail carries its current. Every refresh, wake and start-up row is still met, because the switch closes with OUT within a few tens of mV of the well and the main loop takes over, but the preset does not do what its comment says. It is not mended in this issue: the fix, a slower or damped follower loop, changes pb_ota's drawn preset and each transient row with it.
+Read from the refresh bench with OUT, preset, run and pgate saved (``signoff run signoff/pulley_bias.toml`` decks, drawn cells extracted), the preset follower did not settle OUT on the held well. At tt OUT swung between about 0 and 0.58 V through the preset window, at ff_hot it settled 35 mV above the held well, and the refresh overshot to 0.239 V against a settled 0.203 V. ``make crossings`` then found the refresh peaking at 0.447 V at fs, 1.62 V, 0 C and 0.419 V at ss_cold with low passives, and the supply ramp at 0.421 V at fs, 1.62 V, 0 C. Deleting the nulling resistor's switch from the extracted netlist left the swings in place.
+
+The cause was pb_ota's local PMOS bias, not the follower. The kick that pulls pgate down at start was a PMOS with its source on pgate, so it stopped pulling once pgate fell to its own threshold: pgate stalled at 0.85 V at fs, 1.62 V, 0 C and needed 0.5 us of the 0.6 us preset to reach 0.49 V, while the follower's tail, the class-AB feed and the Miller node's floor, all copies of pgate, were still starting. Its sense sink hung from ngate, which was itself still rising, so the kick could also end early. The kick is now an NMOS driven from VDD through an inverter of kgate, and its sense sink is one nbias unit, which has settled at bias_ok. A first try with the sink at W = 2 um, L = 2 um on nbias carried about twice a unit, so kgate balanced near 1 V and the kick relaxed every 150 ns; at W = 1 um, L = 1 um, the unit of every nbias copy, pgate reaches its level in about 50 ns and kgate sits at VDD. On the same extracted decks OUT then meets the held well within a few mV at tt, at ss_cold with low passives and at fs, 1.62 V, 0 C, where the refresh peak falls from 0.447 to 0.390 V.
