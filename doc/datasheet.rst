@@ -56,9 +56,9 @@ The hold figures hold for the bench array on 50 pF. The droop rate is the leakag
 Operation
 ---------
 
-On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current and VDD is above about 1.5 V (bias_ok), the op-amp's output is preset by a gated follower, so that OUT meets the held well before the switch closes. The op-amp then runs, and the hold switch closes about 25 ns later (the ``model`` bench's sequence simulation). The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down after a short delay in pb_ctl; no bench measures that delay.
+On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current and VDD is above about 1.5 V (bias_ok), the op-amp's output is preset by a gated follower, so that OUT meets the held well before the switch closes. The op-amp then runs, and the hold switch closes 22 to 32 ns later (the ``model`` bench's sequence simulation). The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down after a short delay in pb_ctl; no bench measures that delay.
 
-The op-amp's first stage is an NMOS pair with degeneration. It drives the gate of the NMOS sink, which is also the Miller node; a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share about 26 uA at rest. The PMOS gate hangs from VDD through that mirror, so it follows a fast supply step. A PMOS limit stage compares the well with VLIM and steers the first stage and a shunt out of OUT, so the well stops at VLIM on the high side.
+pb_ota's local bias starts with a kick that pulls its PMOS diode down until a copy of it carries half its current, so the op-amp's currents are up about 50 ns after bias_ok, well inside the preset. The op-amp's first stage is an NMOS pair with degeneration. It drives the gate of the NMOS sink, which is also the Miller node; a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share about 26 uA at rest. The PMOS gate hangs from VDD through that mirror, so it follows a fast supply step. A PMOS limit stage compares the well with VLIM and steers the first stage and a shunt out of OUT, so the well stops at VLIM on the high side.
 
 Sources of the figures
 ----------------------
@@ -89,26 +89,26 @@ The time line runs from the EN midpoint. bias_ok, the end of the preset and the 
      - 0.28
      - 0.46
      - 0.22
-     - 0.29
+     - 0.28
      - 0.28
    * - Preset ends, op-amp runs
-     - 0.98
+     - 0.99
      - 1.33
      - 0.83
-     - 1.07
+     - 1.06
      - 0.92
    * - Hold switch closes
-     - 1.00
+     - 1.01
      - 1.36
-     - 0.86
+     - 0.85
      - 1.09
      - 0.94
    * - Well settled within 5 mV (wake_us)
-     - 2.95
-     - 4.09
-     - 2.00
+     - 2.94
+     - 4.46
+     - 2.41
      - 0
-     - 1.96
+     - 1.97
 
 .. image:: wake_corners.png
 
@@ -117,8 +117,8 @@ At sf the well stays at 0 V and never leaves the 5 mV band, so wake_us is 0. At 
 Using the generator
 -------------------
 
-- **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.95 us at tt, 4.09 us at ss_cold, 2.00 us at ff_hot and 1.96 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; 5 us of EN high covers every corner.
-- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.47 us after EN at tt, 1.53 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.27 us at fs (refresh_time, extracted). Hold EN high for at least 2 us for each refresh. At ff_hot the refresh overshoots to 0.239 V for about 0.3 us before it settles (see Known limitations).
+- **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.94 us at tt, 4.46 us at ss_cold, 2.41 us at ff_hot and 1.97 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; 5 us of EN high covers every corner.
+- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh.
 - **Longest EN low.** The hold bench gives the time to 20 mV of droop after EN falls, with the bench array on 50 pF: more than 101 us at tt, ss_cold and sf, 19.9 us at ff_hot, 14.2 us at fs, and 0.21 us at fs, 1.98 V, 85 C. Scale it by C_well / I_leak for your array (Operating conditions), and size the refresh interval from the worst die and temperature that your product must serve.
 - **fs at 1.98 V and 85 C.** The well rails at VLIM and droops 133 mV in 10 us, so no useful hold exists there: keep EN high while the die may sit at that condition.
 - **Supply.** The generator needs VDD above 1.62 V. If VDD falls below about 1.46 to 1.55 V, bias_ok falls and the loop stops; raise EN again, or keep it high, and the sequence restarts when VDD returns.
@@ -180,9 +180,9 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - fs
      - Limit
    * - residual, 3 sigma of 30 samples (mV)
-     - -4.6 to 10.8
-     - -5.8 to 10.9
-     - -2.8 to 11.4
+     - -3.5 to 9.8
+     - -4.5 to 9.9
+     - -1.8 to 10.6
      - 
      - 
      - 15 (stretch 6)
@@ -194,32 +194,32 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 1
      - 1
    * - wakeup (us)
-     - 2.95
-     - 4.09
-     - 2.00
+     - 2.94
+     - 4.46
+     - 2.41
      - 0
-     - 1.96
+     - 1.97
      - 5
    * - phase_margin, 20 to 100 pF (deg)
      - 83.4 to 92.4
      - 85.9 to 93.2
-     - 78.2 to 89.6
+     - 78.2 to 89.5
      - 89.5 to 91.7
-     - 61.9 to 83.7
+     - 61.9 to 83.6
      - 50
    * - phase_margin_low_well, 0.05 V well (deg)
      - 85.5 to 92.5
      - 87.5 to 93.3
      - 81.7 to 90.0
      - 91.5 to 93.2
-     - 66.1 to 84.1
+     - 66.0 to 84.1
      - 50
    * - limit_margin, 20 to 100 pF (deg)
-     - 75.3 to 100.2
-     - 84.0 to 109.0
-     - 70.8 to 93.1
+     - 75.3 to 100.1
+     - 83.9 to 109.0
+     - 70.8 to 93.0
      - not measured
-     - 67.0 to 91.0
+     - 66.9 to 90.9
      - 50
    * - Clamp level in the limit bench (V)
      - 0.380
@@ -254,7 +254,7 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0.203
      - 0.205
      - 0.010
-     - 0.396
+     - 0.387
      - 0.40
    * - hold_droop (mV)
      - 
@@ -285,16 +285,16 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 
      - 1 at ff_hot
    * - supply_step_rise, well rise on a 0.18 V supply step (mV)
-     - 4.1
+     - 4.3
      - 
-     - 4.6
+     - 4.7
      - 
      - 
      - 20
    * - supply_step_fall, well fall on the same step (mV)
-     - -6.8
+     - -7.0
      - 
-     - -8.7
+     - -8.8
      - 
      - 
      - -20
@@ -328,10 +328,10 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0.40
    * - refresh_peak (V)
      - 0.195
-     - 0.205
-     - 0.239
+     - 0.203
+     - 0.203
      - 0.004
-     - 0.395
+     - 0.394
      - 0.40
    * - refresh_dip (mV)
      - 0.09
@@ -341,11 +341,11 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0.57
      - 20
    * - refresh_time (us)
-     - 1.47
-     - 1.53
+     - 1.95
+     - 2.75
      - 1.43
      - 1.10
-     - 1.27
+     - 1.26
      - 5
    * - balance_tt, ss_cold, ff_hot, 3 sigma of 30 samples (V)
      - 0.187 to 0.206
@@ -376,17 +376,17 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 0.392
      - 0.38 to 0.40
    * - model_agreement, wake_error_pct (%)
-     - 7.8
-     - 14.5
-     - 14.5
+     - 8.5
+     - 4.8
+     - -4.6
      - 0
-     - -16.9
+     - -17.2
      - 15
    * - model_well_pole, fitted (kHz)
      - 3798
      - 3017
-     - 4630
-     - 3745
+     - 4631
+     - 3746
      - 3843
      - 3000
 
@@ -396,7 +396,7 @@ At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperatur
 
 .. image:: loop_gain.png
 
-The stretch rows are printed and gate nothing. The residual's 6 mV row is missed at tt, ss_cold and ff_hot (10.8, 10.9 and 11.4 mV): the class-AB stage's floor and fold mirror add a few mV of systematic offset to a mismatch spread that the budget below puts at 6.7 mV. The read static noise margin of the bench cell (``snm`` bench, tt run, extracted) spreads 88.0 mV over tt, fs and sf with the loop and 126.7 mV with a fixed 0.2 V well, a ratio of 0.69 against 0.5. The well alone cannot do better, because at fs and sf it sits at its rails and the PMOS sets most of the spread (see the design notes).
+The stretch rows are printed and gate nothing. The residual's 6 mV row is missed at tt, ss_cold and ff_hot (9.8, 9.9 and 10.6 mV): the class-AB stage's floor and fold mirror add a few mV of systematic offset to a mismatch spread that the budget below puts at 6.7 mV. The read static noise margin of the bench cell (``snm`` bench, tt run, extracted) spreads 88.0 mV over tt, fs and sf with the loop and 126.7 mV with a fixed 0.2 V well, a ratio of 0.69 against 0.5. The well alone cannot do better, because at fs and sf it sits at its rails and the PMOS sets most of the spread (see the design notes).
 
 Error budget
 ------------
@@ -412,7 +412,7 @@ Error budget
      - Run
    * - Op-amp input pair, load mirror and fold mirror offset
      - 6.46 (root sum of squares of 1.59, 5.31 and 3.31)
-     - -2.6 to 10.9 at tt, -3.7 to 11.4 at ss_cold
+     - -4.2 to 12.0 at tt, -5.2 to 12.4 at ss_cold
      - ``signoff run signoff/pb_ota.toml``, extracted
    * - REF divider mismatch
      - 1.60
@@ -424,10 +424,10 @@ Error budget
      -
    * - Total residual
      - 8.14
-     - -4.6 to 10.8 at tt, -5.8 to 10.9 at ss_cold, -2.8 to 11.4 at ff_hot
+     - -3.5 to 9.8 at tt, -4.5 to 9.9 at ss_cold, -1.8 to 10.6 at ff_hot
      - ``signoff run signoff/pulley_bias.toml``, extracted
 
-The simulated spread sits about 3 mV above the budget's centre, the systematic offset of the class-AB floor that the budget's 1 mV allowance does not cover. The detector's own mismatch moves the balance point instead of the residual. Its spread is 0.187 to 0.206 V at tt (balance_tt).
+The simulated spread sits about 3 mV above the budget's centre (the op-amp alone about 4 mV), the systematic offset of the class-AB floor that the budget's 1 mV allowance does not cover. The detector's own mismatch moves the balance point instead of the residual. Its spread is 0.187 to 0.206 V at tt (balance_tt).
 
 Tracking
 --------
@@ -474,7 +474,7 @@ Views
      - Hand-written subcircuits on the kit's devices, with the drawn fingers and resistor segments
    * - GDS, pb_ota
      - ``build/gds/pb_ota.gds`` from ``make gds``
-     - 101.5 by 217.7 um, 22099 um2
+     - 101.5 by 218.4 um, 22170 um2
    * - GDS, pb_det
      - ``build/gds/pb_det.gds``
      - 85.9 by 244.6 um, 21014 um2
@@ -516,23 +516,23 @@ The loop model
      - sf
      - fs
    * - Core wake-up, extracted (us)
-     - 2.95
-     - 4.09
-     - 2.00
+     - 2.94
+     - 4.46
+     - 2.41
      - 0
-     - 1.96
+     - 1.97
    * - Model wake-up (us)
-     - 3.18
+     - 3.19
      - 4.68
      - 2.30
      - 0
      - 1.63
    * - wake_error_pct (%)
-     - 7.8
-     - 14.5
-     - 14.5
+     - 8.5
+     - 4.8
+     - -4.6
      - 0
-     - -16.9
+     - -17.2
    * - Settled well, model minus core (mV)
      - -1.1
      - -0.9
@@ -542,8 +542,8 @@ The loop model
    * - Well pole, fitted (kHz)
      - 3798
      - 3017
-     - 4630
-     - 3745
+     - 4631
+     - 3746
      - 3843
    * - Op-amp unity-gain frequency (kHz)
      - 266
@@ -560,13 +560,13 @@ The loop model
 
 .. image:: model_wake.png
 
-At fs the core's well stops about 10 mV short of the clamp and creeps the rest of the way for about 0.3 us while the first stage's idle load recovers through its quarter-unit bleeders; the model's first stage has no such memory, so the model is 16.9 % fast there and the model_agreement row is open. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole falls to 1555 to 2363 kHz over the corners (1948 kHz at tt), which fails the model_well_pole row, and the loop bench gives 47.6 deg of phase margin at fs with 100 pF, which fails phase_margin; the fault check of ``signoff run signoff/pulley_bias.toml`` runs both.
+At fs the core's well stops about 10 mV short of the clamp and creeps the rest of the way for about 0.3 us while the first stage's idle load recovers through its quarter-unit bleeders; the model's first stage has no such memory, so the model is 17.2 % fast there and the model_agreement row is open. With the planted fault that halves the output-stage current (``tests/faults/halved_output_current.patch``), the fitted well pole falls to 1555 to 2363 kHz over the corners (1948 kHz at tt), which fails the model_well_pole row, and the loop bench gives 47.5 deg of phase margin at fs with 100 pF, which fails phase_margin; the fault check of ``signoff run signoff/pulley_bias.toml`` runs both.
 
 Known limitations
 -----------------
 
 - At sf the clamp level lies 43 mV below VLIM, so the limit loop is not measured there (limit_margin, open).
 - At fs, 1.98 V and 85 C the well rails at VLIM and droops 133 mV in 10 us (hold_droop_fs_hot, open).
-- At fs the model's wake-up is 16.9 % faster than the core's (model_agreement, open).
-- The preset follower does not settle OUT on the held well with the class-AB stage: at tt it swings OUT every 40 to 80 ns through the preset, and at ff_hot it leaves OUT 35 mV high, so a refresh from a well 45 mV low overshoots to 0.239 V for about 0.3 us (design notes). Every transient row is met.
+- At fs the model's wake-up is 17.2 % faster than the core's (model_agreement, open).
+- The wake-up at ss_cold is 4.46 us, within the 5 us row but slower than the class-A op-amp's 4.23 us, whose preset left OUT above the held well by accident (wakeup_ss_cold_class_ab, open).
 - pb_bias, pb_vlim, pb_ref and pb_ctl are not drawn yet.

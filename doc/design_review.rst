@@ -292,7 +292,7 @@ The drawn core was reviewed once more before the second loop, against the specif
    * - 33
      - tt: a fast fall of VDD dipped the settled well by well over 100 mV, because Cc held the output gate to OUT while the output device's source fell
      - high
-     - Cc now runs from the sink's gate, which sits a threshold above VSS, to OUT through the nulling resistor, and the PMOS output gate hangs from VDD through its diode-connected mirror, so it follows a fast supply step. The 0.18 V step in 10 ns moves the well by +4.1 and -6.8 mV at tt and by +4.6 and -8.7 mV at ff_hot
+     - Cc now runs from the sink's gate, which sits a threshold above VSS, to OUT through the nulling resistor, and the PMOS output gate hangs from VDD through its diode-connected mirror, so it follows a fast supply step. The 0.18 V step in 10 ns moves the well by +4.3 and -7.0 mV at tt and by +4.7 and -8.8 mV at ff_hot
      - supply_step bench: supply_step_rise and supply_step_fall rows at tt and ff_hot
    * - 34
      - tt and ss_cold with the hold switch never closing again: the refresh rows passed, because the droop is 3 mV and the detector's kick restores the well
@@ -313,7 +313,7 @@ The drawn core was reviewed once more before the second loop, against the specif
      - The halved output current moved the fitted well pole and nothing asserted it
      - medium
      - A project row on the model's fitted well pole at every corner, at least 3000 kHz, and the model bench prints the model's settled-well error beside wake_error_pct
-     - model_well_pole row; fault halved_output_current_model (the fitted pole falls to 1555 kHz at ss_cold) beside halved_output_current (phase_margin, 47.6 deg at fs with 100 pF)
+     - model_well_pole row; fault halved_output_current_model (the fitted pole falls to 1555 to 2363 kHz) beside halved_output_current (phase_margin, 47.5 deg at fs with 100 pF)
    * - 38
      - make wake failed on a fresh clone and rewrote a committed plot
      - medium
@@ -342,7 +342,7 @@ The drawn core was reviewed once more before the second loop, against the specif
    * - 43
      - fs on the 10 us ramp: the well reached VLIM while VDD still ramped, and three limit-stage attempts gave 0.413 to 0.420 V
      - medium
-     - bias_ok also waits for VDD above about 1.5 V, sensed by a PTAT-compensated PMOS threshold detector in pb_bias, so the preset, run and switch follow a supply that has nearly arrived; a floor on the sink's gate keeps the limit stage's recovery short on the ramp. The well peaks at 0.396 V at fs, and bias_ok rises at 1.46 to 1.55 V
+     - bias_ok also waits for VDD above about 1.5 V, sensed by a PTAT-compensated PMOS threshold detector in pb_bias, so the preset, run and switch follow a supply that has nearly arrived; a floor on the sink's gate keeps the limit stage's recovery short on the ramp. pb_ota's start-up kick is now an NMOS driven from VDD, so the op-amp's bias is up about 50 ns after bias_ok instead of stalling at the PMOS kick's threshold through the preset (design notes). The well peaks at 0.387 V at fs on the ramp and at 0.387 V at fs, 1.98 V, 85 C, and bias_ok rises at 1.46 to 1.55 V
      - startup_peak row at every corner, bias_ok_supply row, bias_startup row; fs, 1.98 V, 85 C in ``make crossings``
    * - 44
      - The limit sense pair left weak inversion at ff_hot while its comment said weak inversion

@@ -39,16 +39,16 @@ The well before each refresh is read 10 ns before EN rises, the droop is its fal
      - 0.3747
      - 0.3584 to 0.3584
      - 16.28
-     - 35.92
+     - 35.87
      - 1.30
-     - 52.20
-     - 56.78
+     - 52.15
+     - 56.72
 
 Droop, dip, refresh and excursion are the worst of the regular cycles.
 
 At ff_hot, 1.98 V, 85 C the well stayed within 20 mV of its settled value in the regular cycles (largest excursion 17.1 mV). The cycle with the 32.0 us hold reached 27.9 mV.
 
-At fs, 1.98 V, 85 C the well did not stay within 20 mV of its settled value in the regular cycles (largest excursion 52.2 mV). The cycle with the 0.4 us hold reached 56.8 mV. The dip alone is 35.9 mV, because the well goes on drooping after EN rises until the hold switch closes 0.97 us later (t_close of the card), so no hold length keeps this well within 20 mV.
+At fs, 1.98 V, 85 C the well did not stay within 20 mV of its settled value in the regular cycles (largest excursion 52.1 mV). The cycle with the 0.4 us hold reached 56.7 mV. The dip alone is 35.9 mV, because the well goes on drooping after EN rises until the hold switch closes 0.97 us later (t_close of the card), so no hold length keeps this well within 20 mV.
 
 The model carries the array's junctions as transistors, and the leakage of the hold switch and the detector's well as a diode-like term (i_hold, v_hold) fitted at 0.2 and 0.35 V, so compare the longest hold with the transistor-level hold bench in the corner results before you size a refresh interval.
 

@@ -30,30 +30,30 @@ pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their
 |---|---|---|---|---|---|---|---|
 | Settled well (V) | 0.195 | 0.203 | 0.203 | 0.000 | 0.383 | 0.175 to 0.225 at tt; rail on the skew-reducing side | wake |
 | DETECT minus VDD/2, settled (mV) | 3.5 | 3.0 | 4.7 | -125 | 315 | | wake |
-| Wake-up to within 5 mV (us) | 2.95 | 4.09 | 2.00 | 0 | 1.96 | 5 | wake |
+| Wake-up to within 5 mV (us) | 2.94 | 4.46 | 2.41 | 0 | 1.97 | 5 | wake |
 | Highest well in wake-up (V) | 0.195 | 0.203 | 0.203 | 0.004 | 0.383 | 0.40 | wake |
-| Residual, 3 sigma of 30 samples (mV) | -4.6 to 10.8 | -5.8 to 10.9 | -2.8 to 11.4 | | | 15 (stretch 6) | residual |
+| Residual, 3 sigma of 30 samples (mV) | -3.5 to 9.8 | -4.5 to 9.9 | -1.8 to 10.6 | | | 15 (stretch 6) | residual |
 | Detector balance, nominal (V) | 0.198 | 0.206 | 0.205 | below 0 | above 0.45 | | balance |
 | Detector balance, 3 sigma of 30 samples (V) | 0.187 to 0.206 | 0.188 to 0.225 | 0.186 to 0.219 | | | see below | balance |
 | k_det (V/V) | -1.46 | -1.21 | -1.77 | -4.05 | -0.43 | | balance |
 | VLIM (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
 | Main loop phase margin, 20 to 100 pF (deg) | 83 to 92 | 86 to 93 | 78 to 90 | 90 to 92 | 62 to 84 | 50 | loop |
-| Loop well pole, 20 to 100 pF (kHz) | 2328 to 5300 | 2014 to 4573 | 2560 to 5889 | 2469 to 5330 | 1970 to 5083 | | loop |
+| Loop well pole, 20 to 100 pF (kHz) | 2326 to 5291 | 2012 to 4566 | 2558 to 5880 | 2467 to 5322 | 1968 to 5075 | | loop |
 | The same at a 0.05 V well (deg) | 85 to 92 | 87 to 93 | 82 to 90 | 92 to 93 | 66 to 84 | 50 | loop |
 | Limit loop phase margin, 20 to 100 pF (deg) | 75 to 100 | 84 to 109 | 71 to 93 | not measured | 67 to 91 | 50 | limloop |
 | Bias t90 after a 10 us ramp (us) | 0 | 0 | 0 | 0 | 0 | 2 | startup |
 | VDD at bias_ok on the ramp (V) | 1.51 | 1.51 | 1.52 | 1.55 | 1.46 | 1.60 | startup |
-| Highest well on the ramp (V) | 0.195 | 0.203 | 0.205 | 0.010 | 0.396 | 0.40 | startup |
+| Highest well on the ramp (V) | 0.195 | 0.203 | 0.205 | 0.010 | 0.387 | 0.40 | startup |
 | Refresh dip (mV) | 0.09 | 0.07 | 0.29 | 0.03 | 0.57 | 20 | refresh |
-| Refresh to within 5 mV of the settled well (us) | 1.47 | 1.53 | 1.43 | 1.10 | 1.27 | 5 | refresh |
+| Refresh to within 5 mV of the settled well (us) | 1.95 | 2.75 | 1.43 | 1.10 | 1.26 | 5 | refresh |
 | Hold droop in 10 us (mV) | 3.0 | 3.2 | 12.3 | 1.9 | 15.9 | 20 at ff_hot | hold |
 | Longest hold, to 20 mV of droop (us) | more than 101 | more than 101 | 19.9 | more than 101 | 14.2 | | hold |
 | Active supply current (uA) | 98.7 | | 138.5 | | | 220 at tt; 100 for the p-well loop | supply |
 | Power-down supply current (uA) | 0.013 | | 0.573 | | | 1 at ff_hot | supply |
-| Well rise and fall on a 0.18 V supply step (mV) | 4.1 and -6.8 | | 4.6 and -8.7 | | | 20 | supply_step |
-| Model wake-up (us), model | 3.18 | 4.68 | 2.30 | 0 | 1.63 | | model |
-| Model error against the core (%) | 7.8 | 14.5 | 14.5 | 0 | -16.9 | 15 | model |
-| Fitted well pole (kHz), model fit | 3798 | 3017 | 4630 | 3745 | 3843 | 3000 | model |
+| Well rise and fall on a 0.18 V supply step (mV) | 4.3 and -7.0 | | 4.7 and -8.8 | | | 20 | supply_step |
+| Model wake-up (us), model | 3.19 | 4.68 | 2.30 | 0 | 1.63 | | model |
+| Model error against the core (%) | 8.5 | 4.8 | -4.6 | 0 | -17.2 | 15 | model |
+| Fitted well pole (kHz), model fit | 3798 | 3017 | 4631 | 3746 | 3843 | 3000 | model |
 
 The refresh bench pulls the held well 41 to 46 mV low while EN is low, so every refresh has something to restore. The hold bench runs for 101 us after EN falls, and the hold rows at corners other than ff_hot come from the stretch row hold_every_corner. The model's error is taken against the core's wake-up under the same bench, and against 1 us where the core's wake-up is shorter; at sf both are 0, because the well never leaves its band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C and 0.195 and 0.200 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
 
@@ -63,19 +63,20 @@ Each drawn cell also has a configuration of its own, which ends SIGNOFF PASS:
 
 | Configuration | Row | Figure (extracted) | Limit |
 |---|---|---|---|
-| `signoff/pb_ota.toml` | residual, the op-amp's offset alone, 3 sigma of 30 samples | -2.6 to 10.9 mV at tt | 15 mV |
-| | residual_extremes, the same at ss_cold and ff_hot | worst -3.7 to 11.4 mV (ss_cold) | 15 mV |
+| `signoff/pb_ota.toml` | residual, the op-amp's offset alone, 3 sigma of 30 samples | -4.2 to 12.0 mV at tt | 15 mV |
+| | residual_extremes, the same at ss_cold and ff_hot | worst -5.2 to 12.4 mV (ss_cold) | 15 mV |
 | `signoff/pb_det.toml` | function_tt, the detector's balance alone at tt | 0.198 V | 0.175 to 0.225 V |
 | `signoff/pb_hold.toml` | hold_droop, the switch alone at ff_hot | 0.29 mV | 20 mV |
 | | inject, the step when the switch opens | -0.25 to -0.09 mV | 1 mV |
 
-Three rows of `signoff/pulley_bias.toml` are not met, and each stands in `signoff/pending` with its reason:
+Four rows of `signoff/pulley_bias.toml` are not met, and each stands in `signoff/pending` with its reason:
 
 - At sf the clamp holds the well 43 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin). At every other corner the limit loop has 67 degrees or more.
 - The hold droops 133 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
-- At fs the model's wake-up is 16.9 % faster than the core's (model_agreement), because the core creeps the last 10 mV to the clamp while its first stage recovers.
+- At fs the model's wake-up is 17.2 % faster than the core's (model_agreement), because the core creeps the last 10 mV to the clamp while its first stage recovers.
+- The wake-up at ss_cold is 4.46 us, inside the locked 5 us but slower than the class-A op-amp's 4.23 us, which this issue was to keep (wakeup_ss_cold_class_ab). The class-A figure came from a preset that left OUT above the held well.
 
-The residual's 6 mV stretch row is missed at every corner it runs (10.8 to 11.4 mV). The read static noise margin of the bench cell spreads 0.69 times as much over tt, fs and sf with the loop as with a fixed 0.2 V well, against the stretch row's 0.5 (`snm` bench, tt run), because the well rails at fs and sf and cannot reach the PMOS. The preset follower rings with the class-AB stage (datasheet, Known limitations). The failures met on the way and their causes are in `doc/design_notes.rst`.
+The residual's 6 mV stretch row is missed at every corner it runs (9.8 to 10.6 mV). The read static noise margin of the bench cell spreads 0.69 times as much over tt, fs and sf with the loop as with a fixed 0.2 V well, against the stretch row's 0.5 (`snm` bench, tt run), because the well rails at fs and sf and cannot reach the PMOS. The failures met on the way and their causes are in `doc/design_notes.rst`.
 
 ## Use
 
