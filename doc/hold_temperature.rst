@@ -16,7 +16,7 @@ The model carries the array's junctions as transistors, and the leakage of the h
      - 55 C (us)
      - 85 C (us)
    * - tt, 1.8 V
-     - 858.7, rising
+     - 858.1, rising
      - more than 1000
      - 389.8
      - 20.7
@@ -26,15 +26,15 @@ The model carries the array's junctions as transistors, and the leakage of the h
      - 256.3
      - 18.2
    * - ff_hot, 1.98 V
-     - 716.7, rising
+     - 716.9, rising
      - 891.5, rising
      - 470.1
      - 20.0
    * - sf, 1.8 V
-     - 668.1, rising
+     - 667.7, rising
      - 663.2, rising
      - 650.3, rising
-     - 608.7, rising
+     - 608.6, rising
    * - fs, 1.8 V
      - 111.9
      - 15.0
