@@ -121,7 +121,7 @@ Using the generator
 - **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh.
 - **Longest EN low.** The hold bench gives the time to 20 mV of droop after EN falls, with the bench array on 50 pF: more than 101 us at tt, ss_cold and sf, 19.9 us at ff_hot, 14.2 us at fs, and 0.21 us at fs, 1.98 V, 85 C. Scale it by C_well / I_leak for your array (Operating conditions), and size the refresh interval from the worst die and temperature that your product must serve.
 - **fs at 1.98 V and 85 C.** The well rails at VLIM and droops 133 mV in 10 us, so no useful hold exists there: keep EN high while the die may sit at that condition.
-- **Supply.** The generator needs VDD above 1.62 V. If VDD falls below about 1.46 to 1.55 V, bias_ok falls and the loop stops; raise EN again, or keep it high, and the sequence restarts when VDD returns.
+- **Supply.** The generator needs VDD above 1.62 V. On a rising supply bias_ok rises at 1.46 to 1.55 V (startup bench). A dip of VDD to 1.44 V, as the supply_step bench makes at ss_cold, drops bias_ok and stops the generator; no bench measures what follows, so after such a dip take EN low and high again for a full wake-up.
 
 Longest hold between refreshes
 ------------------------------
