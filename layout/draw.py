@@ -334,6 +334,20 @@ def mim(top, bottom, side):
     return build
 
 
+def ntap(lay, dev, x0, x1, ty, net):
+    """An n+ tap strip at height ty between x0 and x1, on met1 and pinned to net."""
+    lay.rect("tap", x0 + 0.5, ty - 0.145, x1 - 0.5, ty + 0.145)
+    lay.rect("nsdm", x0 + 0.375, ty - 0.27, x1 - 0.375, ty + 0.27)
+    licons = stack(x0 + 0.56, x1 - 0.56, 0.17, 0.17)
+    for x in licons:
+        lay.cut("licon", x, ty, 0.17)
+    lay.rect("li", licons[0] - 0.165, ty - 0.085, licons[-1] + 0.165, ty + 0.085)
+    for x in stack(licons[0], licons[-1], 0.17, 0.19):
+        lay.cut("mcon", x, ty, 0.17)
+    lay.rect("met1", x0 + 0.5, ty - 0.13, x1 - 0.5, ty + 0.13)
+    dev.pin(net, x0 + 0.8, ty, "up")
+
+
 def pocket(inner, ring_net, guard_net=None):
     """An isolated p-well over deep n-well around one device, the ring tapped to ring_net.
     With guard_net, a closed p+ ring in the substrate round the n-well ring, tapped to guard_net."""
@@ -351,17 +365,7 @@ def pocket(inner, ring_net, guard_net=None):
         lay.rect("nwell", outer[0], hole[3], outer[2], outer[3])
 
         # Ring tap along the top
-        ty = (hole[3] + outer[3]) / 2
-        lay.rect("tap", outer[0] + 0.5, ty - 0.145, outer[2] - 0.5, ty + 0.145)
-        lay.rect("nsdm", outer[0] + 0.375, ty - 0.27, outer[2] - 0.375, ty + 0.27)
-        licons = stack(outer[0] + 0.56, outer[2] - 0.56, 0.17, 0.17)
-        for x in licons:
-            lay.cut("licon", x, ty, 0.17)
-        lay.rect("li", licons[0] - 0.165, ty - 0.085, licons[-1] + 0.165, ty + 0.085)
-        for x in stack(licons[0], licons[-1], 0.17, 0.19):
-            lay.cut("mcon", x, ty, 0.17)
-        lay.rect("met1", outer[0] + 0.5, ty - 0.13, outer[2] - 0.5, ty + 0.13)
-        dev.pin(ring_net, outer[0] + 0.8, ty, "up")
+        ntap(lay, dev, outer[0], outer[2], (hole[3] + outer[3]) / 2, ring_net)
         if guard_net is not None:
             guard(lay, dev, outer, guard_net)
         dev.box = (left, base, outer[2] + margin, outer[3] + margin)
@@ -380,16 +384,7 @@ def welled(inner, net):
         lay.rect("nwell", *outer)
 
         # Tap along the top
-        lay.rect("tap", x0 + 0.5, ty - 0.145, x1 - 0.5, ty + 0.145)
-        lay.rect("nsdm", x0 + 0.375, ty - 0.27, x1 - 0.375, ty + 0.27)
-        licons = stack(x0 + 0.56, x1 - 0.56, 0.17, 0.17)
-        for x in licons:
-            lay.cut("licon", x, ty, 0.17)
-        lay.rect("li", licons[0] - 0.165, ty - 0.085, licons[-1] + 0.165, ty + 0.085)
-        for x in stack(licons[0], licons[-1], 0.17, 0.19):
-            lay.cut("mcon", x, ty, 0.17)
-        lay.rect("met1", x0 + 0.5, ty - 0.13, x1 - 0.5, ty + 0.13)
-        dev.pin(net, x0 + 0.8, ty, "up")
+        ntap(lay, dev, x0, x1, ty, net)
         dev.box = (left, base, outer[2] + margin, outer[3] + margin)
         return dev
     return build

@@ -608,7 +608,8 @@ def main(argv=None):
                     "wake_core_us": transistors, "wake_model_us": model,
                     "wake_error_pct": wake_error_pct(model, transistors), "settled_error_mv": settled})
     figures.update({name: fits[1][name] for name in ("pws_v", "k_det") if name in fits[1]})
-    figures.update({name: fits[4][name] for name in ("linear_v_per_us",) if name in fits[4]})
+    if "linear_v_per_us" in fits[4]:
+        figures["linear_v_per_us"] = fits[4]["linear_v_per_us"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
