@@ -458,7 +458,7 @@ The ``tracking`` bench (``signoff sim signoff/pulley_bias.toml tracking``, pb_de
      - 0.36
      - 0.36
 
-The kit scales each device's corner shift down with its size, and the detector's devices are long and wide for 1 mV of mismatch, so the loop cancels about a third of the array's skew at sf and fs. At ss_cold and ff_hot the kit moves both device types the same way, and the detector sees that common shift as a tenth of a skew. The n-well loop of the next issue is to act on the PMOS side.
+The kit scales each device's corner shift down with its size, and the detector's devices are long and wide for 1 mV of mismatch, so the loop cancels about a third of the array's skew at sf and fs. At ss_cold and ff_hot the kit moves both device types the same way, and the detector sees that common shift as a tenth of a skew. The planned n-well loop is to act on the PMOS side.
 
 Views
 -----

@@ -186,4 +186,9 @@ Start-up kick stalled at its own threshold
 
 Read from the refresh bench with OUT, preset, run and pgate saved (``signoff run signoff/pulley_bias.toml`` decks, drawn cells extracted), the preset follower did not settle OUT on the held well. At tt OUT swung between about 0 and 0.58 V through the preset window, at ff_hot it settled 35 mV above the held well, and the refresh overshot to 0.239 V against a settled 0.203 V. ``make crossings`` then found the refresh peaking at 0.447 V at fs, 1.62 V, 0 C and 0.419 V at ss_cold with low passives, and the supply ramp at 0.421 V at fs, 1.62 V, 0 C. Deleting the nulling resistor's switch from the extracted netlist left the swings in place.
 
-The cause was pb_ota's local PMOS bias, not the follower. The kick that pulls pgate down at start was a PMOS with its source on pgate, so it stopped pulling once pgate fell to its own threshold: pgate stalled at 0.85 V at fs, 1.62 V, 0 C and needed 0.5 us of the 0.6 us preset to reach 0.49 V, while the follower's tail, the class-AB feed and the Miller node's floor, all copies of pgate, were still starting. Its sense sink hung from ngate, which was itself still rising, so the kick could also end early. The kick is now an NMOS driven from VDD through an inverter of kgate, and its sense sink is one nbias unit, which has settled at bias_ok. A first try with the sink at W = 2 um, L = 2 um on nbias carried about twice a unit, so kgate balanced near 1 V and the kick relaxed every 150 ns; at W = 1 um, L = 1 um, the unit of every nbias copy, pgate reaches its level in about 50 ns and kgate sits at VDD. On the same extracted decks OUT then meets the held well within a few mV at tt, at ss_cold with low passives and at fs, 1.62 V, 0 C. In ``make crossings`` the refresh peak at fs, 1.62 V, 0 C falls from 0.447 to 0.390 V, at ss_cold with low passives from 0.419 to 0.218 V, and the ramp peak at fs, 1.62 V, 0 C from 0.421 to 0.384 V. The wake-up at ss_cold grew from 4.09 to 4.46 us and the refresh there from 1.53 to 2.75 us, because the old preset had left OUT ahead of the well; the model, whose preset was always right, gives 4.68 us there.
+The cause was pb_ota's local PMOS bias, not the follower. The kick that pulls pgate down at start was a PMOS with its source on pgate, so it stopped pulling once pgate fell to its own threshold: pgate stalled at 0.85 V at fs, 1.62 V, 0 C and needed 0.5 us of the 0.6 us preset to reach 0.49 V, while the follower's tail, the class-AB feed and the Miller node's floor, all copies of pgate, were still starting. Its sense sink hung from ngate, which was itself still rising, so the kick could also end early. The kick is now an NMOS driven from VDD through an inverter of kgate, and its sense sink is one nbias unit, which has settled at bias_ok. A first try with the sink at W = 2 um, L = 2 um on nbias carried about twice a unit, so kgate balanced near 1 V and the kick relaxed every 150 ns; at W = 1 um, L = 1 um, the unit of every nbias copy, pgate reaches its level in about 50 ns and kgate sits at VDD. On the same extracted decks OUT then meets the held well within a few mV at tt, at ss_cold with low passives and at fs, 1.62 V, 0 C. In ``make crossings`` the refresh peak at fs, 1.62 V, 0 C falls from 0.447 to 0.390 V, at ss_cold with low passives from 0.419 to 0.218 V, and the ramp peak at fs, 1.62 V, 0 C from 0.421 to 0.384 V. The wake-up at ss_cold grew from 4.09 to 4.46 us and the refresh there from 1.53 to 2.75 us, because the old preset had left OUT ahead of the well; the model, whose preset was always right, gives 4.68 us there. A shorter run delay (560 instead of 800 kOhm in pb_ctl) brought ss_cold to 4.32 us, but the tt wake-up grew to 2.99 us and the tt refresh dip to 8.9 mV, so it was reverted; the ss_cold wake-up stays in ``signoff/pending``.
+
+Model fit at fs, 1.98 V and 85 C
+--------------------------------
+
+``make duty-cycle`` stopped at fs, 1.98 V, 85 C, because the model bench raised "no either crossing of 0.29": the 20 mV input step of the small-step deck left OUT at 0.254 V, since the limit stage already steers there, and the printed linear rate needs OUT to pass 0.21 and 0.29 V. That rate is a printed figure that no parameter uses, so the fit now prints it only where OUT passes both levels and says so on stderr where it does not; the fit then runs at that condition, and a known-answer test covers the short step.

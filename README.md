@@ -74,7 +74,7 @@ Four rows of `signoff/pulley_bias.toml` are not met, and each stands in `signoff
 - At sf the clamp holds the well 43 mV below VLIM, outside the band in which the bench measures the limit loop (limit_margin). At every other corner the limit loop has 67 degrees or more.
 - The hold droops 133 mV in 10 us at fs, 1.98 V and 85 C, where the well rails at VLIM and the array leaks most (hold_droop_fs_hot).
 - At fs the model's wake-up is 17.2 % faster than the core's (model_agreement), because the core creeps the last 10 mV to the clamp while its first stage recovers.
-- The wake-up at ss_cold is 4.46 us, inside the locked 5 us but slower than the class-A op-amp's 4.23 us, which this issue was to keep (wakeup_ss_cold_class_ab). The class-A figure came from a preset that left OUT above the held well.
+- The wake-up at ss_cold is 4.46 us, inside the locked 5 us but slower than the class-A op-amp's 4.23 us, which the class-AB stage was to keep (project row wakeup_ss_cold_class_ab). The class-A figure came from a preset that left OUT above the held well.
 
 The residual's 6 mV stretch row is missed at every corner it runs (9.8 to 10.6 mV). The read static noise margin of the bench cell spreads 0.69 times as much over tt, fs and sf with the loop as with a fixed 0.2 V well, against the stretch row's 0.5 (`snm` bench, tt run), because the well rails at fs and sf and cannot reach the PMOS. The failures met on the way and their causes are in `doc/design_notes.rst`.
 
