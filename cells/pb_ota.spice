@@ -190,8 +190,8 @@ xlshunt16 out clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 
 xlsub tgate clamp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the clamp current from the tail's 1:4 bias, so the tail drops by twice the clamp current
 
 * Preset follower
-* While preset is asserted the Miller node is driven so that OUT follows the held well,
-* so the switch can close without drawing charge from the well.
+* While preset is asserted the Miller node is driven so that OUT follows the held well
+* within the follower's offset, so the switch closes with little charge drawn from the well.
 xfollow_tail1 follow_src pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ about 24 uA while preset is asserted
 xfollow_tail2 follow_src pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xfollow_tail3 follow_src pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -1,7 +1,7 @@
 pulley-bias datasheet
 =====================
 
-pulley-bias holds the isolated p-well of an SRAM array at the forward bias that cancels the die's NMOS-to-PMOS threshold skew. A Vth-drop detector, whose sensing NMOS (N1) sits in the driven well, sets DETECT at mid-supply when the die shows the typical skew. A two-stage Miller op-amp with a class-AB output compares DETECT with a half-supply reference and drives the well through an NMOS hold switch. Forward bias lowers the NMOS threshold and pulls DETECT down, so the loop settles where the detector sees the typical skew. At a die whose skew cannot be cancelled within the range, the well rails at 0 V or at VLIM, on the side that reduces the skew.
+pulley-bias holds the isolated p-well of an SRAM array at the forward bias that cancels the die's NMOS-to-PMOS threshold skew. A Vth-drop detector, whose sensing NMOS (N1) sits in the driven well, sets DETECT at mid-supply when the die shows the typical skew. A two-stage Miller op-amp with a class-AB output compares DETECT with a half-supply reference and drives the well through an NMOS hold switch. Forward bias lowers the NMOS threshold and pulls DETECT down, so the loop settles where the detector sees the typical skew. At a die whose skew would need a well below 0 V, the well rails at 0 V. Near the top of the range the limit stage shares control with the loop, so a die whose skew needs a well near or above VLIM settles below VLIM, with DETECT more than 15 mV above mid-supply.
 
 When EN falls, the hold switch opens first and the generator then powers down, so the well keeps its charge until the next refresh.
 
@@ -25,7 +25,7 @@ Ports
      - High runs the loop. Low opens the hold switch and powers down. CMOS levels
    * - VPW
      - output
-     - Drive of the array's isolated p-well, 0 to 0.40 V
+     - Drive of the array's isolated p-well, 0 V to VLIM, 0.38 to 0.40 V for nominal devices. Device mismatch moves VLIM, so on some dies the well rails above 0.40 V
 
 The array's deep n-well must be tied to VDD outside the IP.
 
@@ -56,9 +56,9 @@ The hold figures hold for the bench array on 50 pF. The droop rate is the leakag
 Operation
 ---------
 
-On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current and VDD is above about 1.5 V (bias_ok), the op-amp's output is preset by a gated follower, so that OUT meets the held well before the switch closes. The op-amp then runs, and the hold switch closes 22 to 32 ns later (the ``model`` bench's sequence simulation). The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down after a short delay in pb_ctl; no bench measures that delay.
+On a rising EN the bias starts first, together with the reference, VLIM and the detector. When the bias core carries half its current and VDD is above about 1.5 V (bias_ok), the op-amp's output is preset by a gated follower, so that OUT comes near the held well, within the follower's offset, before the switch closes. The op-amp then runs, and the hold switch closes 22 to 32 ns later (the ``model`` bench's sequence simulation). The order is the same whether EN rises on its own or is tied to a ramping supply. On a falling EN the switch opens first and the blocks power down after a short delay in pb_ctl; no bench measures that delay.
 
-pb_ota's local bias starts with a kick that pulls its PMOS diode down until a copy of it carries half its current, so the op-amp's currents are up about 50 ns after bias_ok, well inside the preset. The op-amp's first stage is an NMOS pair with degeneration. It drives the gate of the NMOS sink, which is also the Miller node; a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share about 26 uA at rest. The PMOS gate hangs from VDD through that mirror, so it follows a fast supply step. A PMOS limit stage compares the well with VLIM and steers the first stage and a shunt out of OUT, so the well stops at VLIM on the high side.
+pb_ota's local bias starts with a kick that pulls its PMOS diode down until a copy of it carries half its current, so the op-amp's currents are up about 50 ns after bias_ok, well inside the preset. The op-amp's first stage is an NMOS pair with degeneration. It drives the gate of the NMOS sink, which is also the Miller node; a 1:13 copy of the sink takes its share of a 4 uA feed, and what it leaves drives the PMOS output device through a 1:13 mirror, so source and sink share about 26 uA at rest. The PMOS gate hangs from VDD through that mirror, so it follows a fast supply step. A PMOS limit stage compares the well with VLIM and steers the first stage and a shunt out of OUT, so the well stops at or below VLIM on the high side.
 
 Sources of the figures
 ----------------------
@@ -117,8 +117,8 @@ At sf the well stays at 0 V and never leaves the 5 mV band, so wake_us is 0. At 
 Using the generator
 -------------------
 
-- **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.94 us at tt, 4.46 us at ss_cold, 2.41 us at ff_hot and 1.97 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; 5 us of EN high covers every corner.
-- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh.
+- **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.94 us at tt, 4.46 us at ss_cold, 2.41 us at ff_hot and 1.97 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; for nominal devices 5 us of EN high covers every corner. With device mismatch some dies at 1.62 V do not settle within 5 us, so a product that must serve them holds EN high longer.
+- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh. The refresh_dip figures are for a well pulled far below its settled value. A refresh of a well near its settled value moves the well by more than those figures before the loop restores it.
 - **Longest EN low.** The hold bench gives the time to 20 mV of droop after EN falls, with the bench array on 50 pF: more than 101 us at tt, ss_cold and sf, 19.9 us at ff_hot, 14.2 us at fs, and 0.21 us at fs, 1.98 V, 85 C. Scale it by C_well / I_leak for your array (Operating conditions), and size the refresh interval from the worst die and temperature that your product must serve.
 - **fs at 1.98 V and 85 C.** The well rails at VLIM and droops 133 mV in 10 us, so no useful hold exists there: keep EN high while the die may sit at that condition.
 - **Supply.** The generator needs VDD above 1.62 V. On a rising supply bias_ok rises at 1.46 to 1.55 V (startup bench). A dip of VDD to 1.44 V, as the supply_step bench makes at ss_cold, drops bias_ok and stops the generator; no bench measures what follows, so after such a dip take EN low and high again for a full wake-up.
@@ -368,7 +368,7 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - -4.05
      - -0.43
      - 
-   * - vlim (V)
+   * - vlim, nominal devices (V)
      - 0.390
      - 0.385
      - 0.393
@@ -390,7 +390,7 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 3843
      - 3000
 
-At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperature) and 0.195 and 0.200 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The supply step falls 0.18 V in 10 ns, stays low for 2 us and recovers in 10 ns, with the array's supply moving with VDD; the rows are judged at tt and ff_hot, where the well regulates.
+The vlim row holds for nominal devices: device mismatch moves VLIM, so on some dies the well rails above 0.40 V. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperature) and 0.195 and 0.200 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The supply step falls 0.18 V in 10 ns, stays low for 2 us and recovers in 10 ns, with the array's supply moving with VDD; the rows are judged at tt and ff_hot, where the well regulates.
 
 .. image:: balance_temperature.png
 

@@ -65,7 +65,7 @@ The limit loop bench first held the detector well at 0 V. At sf and ss_cold the 
 Refresh emptied the held well
 -----------------------------
 
-When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.6 us in which a gated follower sets the output gate so that OUT meets the held well, run, and the hold switch about 25 ns after run. The refresh dip is now 0.8 mV or less at every corner (``signoff run``, schematic).
+When EN rose after a hold, the switch closed with the output gate still parked near VDD and the Miller capacitor charged for OUT at VSS. The output stage followed the charge on the capacitor and dragged the well to about 0 V (201 mV at tt, 383 mV at fs). pb_ctl now releases the op-amp in four steps: bias_ok, a preset of about 0.6 us in which a gated follower sets the output gate so that OUT comes near the held well, within the follower's offset, run, and the hold switch about 25 ns after run. The refresh dip is now 0.8 mV or less at every corner (``signoff run``, schematic).
 
 Limit loop bench without an operating point
 -------------------------------------------

@@ -151,7 +151,7 @@ The first cut was read as netlists and waveforms at tt, with a few benches run a
    * - 19
      - tt: the parked output gate slewed 1.8 us before the well moved, and a refresh emptied the held well (201 mV dip)
      - high
-     - pb_ctl now releases in the order bias_ok, preset, run, switch. During preset a gated follower of about 100 uA sets the output gate from a comparison of OUT with the held well, so OUT meets the well from VDD's side before the switch closes
+     - pb_ctl now releases in the order bias_ok, preset, run, switch. During preset a gated follower of about 100 uA sets the output gate from a comparison of OUT with the held well, so OUT comes near the well from VDD's side, within the follower's offset, before the switch closes
      - wake, refresh_dip and refresh_time rows at every corner
    * - 20
      - tt with the start-up branch dead: residual 2.2 mV and, at sf, rail_ok and in_control of 1
@@ -359,3 +359,8 @@ The drawn core was reviewed once more before the second loop, against the specif
      - low
      - The note now says which copies are units and which are local ratios. The inverter's pull-up is a long lvt PMOS, whose leakage at an input 80 mV below VDD is about 10 nA
      - design notes; supply bench at ff_hot (powerdown_current 0.57 uA)
+   * - 47
+     - Datasheet and README promised every die a 5 us wake, a VLIM rail within 0.40 V, and a preset meeting the held well
+     - low
+     - Narrowed to nominal devices, shared control near VLIM, and the follower's offset
+     - no bench

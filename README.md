@@ -1,6 +1,6 @@
 # pulley-bias
 
-pulley-bias is an adaptive well-bias generator for the SRAM macros of a duty-cycled inference accelerator on SKY130. It senses the die's NMOS-to-PMOS threshold skew with a Vth-drop detector and drives the deep-n-well-isolated p-well (VPW) of the array so that the skew seen by the detector is that of the typical corner. The well rests at 0.2 V of forward bias at tt and moves between 0 V and VLIM (0.39 V). The detector follows Sect. 3.2 and Fig. 5 of "A 0.15-um FD-SOI Substrate Bias Control SRAM with Inter-Die Variability Compensation Scheme". That design drives the substrate with charge pumps under bang-bang control, while pulley-bias drives a bulk p-well continuously through an analog loop, so it has no clock and no limit cycle.
+pulley-bias is an adaptive well-bias generator for the SRAM macros of a duty-cycled inference accelerator on SKY130. It senses the die's NMOS-to-PMOS threshold skew with a Vth-drop detector and drives the deep-n-well-isolated p-well (VPW) of the array so that the skew seen by the detector is that of the typical corner. The well rests at 0.2 V of forward bias at tt and moves between 0 V and VLIM (0.39 V for nominal devices; device mismatch moves VLIM, so on some dies the well rails above 0.40 V). Near the top of the range the limit stage shares control with the loop, so a die whose skew needs a well near or above VLIM settles below VLIM, with DETECT more than 15 mV above mid-supply. The detector follows Sect. 3.2 and Fig. 5 of "A 0.15-um FD-SOI Substrate Bias Control SRAM with Inter-Die Variability Compensation Scheme". That design drives the substrate with charge pumps under bang-bang control, while pulley-bias drives a bulk p-well continuously through an analog loop, so it has no clock and no limit cycle.
 
 Every block is hand-written SPICE on the kit's devices, one block a file in `cells/`.
 
@@ -36,7 +36,7 @@ pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their
 | Detector balance, nominal (V) | 0.198 | 0.206 | 0.205 | below 0 | above 0.45 | | balance |
 | Detector balance, 3 sigma of 30 samples (V) | 0.187 to 0.206 | 0.188 to 0.225 | 0.186 to 0.219 | | | see below | balance |
 | k_det (V/V) | -1.46 | -1.21 | -1.77 | -4.05 | -0.43 | | balance |
-| VLIM (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
+| VLIM, nominal devices (V) | 0.390 | 0.385 | 0.393 | 0.387 | 0.392 | 0.38 to 0.40 | balance |
 | Main loop phase margin, 20 to 100 pF (deg) | 83 to 92 | 86 to 93 | 78 to 90 | 90 to 92 | 62 to 84 | 50 | loop |
 | Loop well pole, 20 to 100 pF (kHz) | 2326 to 5291 | 2012 to 4566 | 2558 to 5880 | 2467 to 5322 | 1968 to 5075 | | loop |
 | The same at a 0.05 V well (deg) | 85 to 92 | 87 to 93 | 82 to 90 | 92 to 93 | 66 to 84 | 50 | loop |
@@ -55,7 +55,7 @@ pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their
 | Model error against the core (%) | 8.5 | 4.8 | -4.6 | 0 | -17.2 | 15 | model |
 | Fitted well pole (kHz), model fit | 3798 | 3017 | 4631 | 3746 | 3843 | 3000 | model |
 
-The refresh bench pulls the held well 41 to 46 mV low while EN is low, so every refresh has something to restore. The hold bench runs for 101 us after EN falls, and the hold rows at corners other than ff_hot come from the stretch row hold_every_corner. The model's error is taken against the core's wake-up under the same bench, and against 1 us where the core's wake-up is shorter; at sf both are 0, because the well never leaves its band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C and 0.195 and 0.200 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs at VLIM, each on the side that reduces the skew.
+The refresh bench pulls the held well 41 to 46 mV low while EN is low, so every refresh has something to restore, and the refresh dips are for such a well. A refresh of a well near its settled value moves the well by more than those figures before the loop restores it, because the preset brings OUT near the held well only within the follower's offset. The hold bench runs for 101 us after EN falls, and the hold rows at corners other than ff_hot come from the stretch row hold_every_corner. The model's error is taken against the core's wake-up under the same bench, and against 1 us where the core's wake-up is shorter; at sf both are 0, because the well never leaves its band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C and 0.195 and 0.200 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs it stops at 0.383 V, just below VLIM, each on the side that reduces the skew.
 
 signoff's own table marks every row "on the schematic" while any cell of the configuration is undrawn. Its note names the four cells that are simulated from their schematics, and the run folder holds the extracted netlists of the other three.
 
