@@ -118,7 +118,7 @@ Using the generator
 -------------------
 
 - **Wake from a discharged well.** Hold EN high for at least the wake-up at your corner: 2.94 us at tt, 4.46 us at ss_cold, 2.41 us at ff_hot and 1.97 us at fs (``wake`` bench, extracted). The specification's bound is 5 us; for nominal devices 5 us of EN high covers every corner. With device mismatch some dies at 1.62 V do not settle within 5 us, so a product that must serve them holds EN high longer.
-- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh. The refresh_dip figures are for a well pulled far below its settled value. A refresh of a well near its settled value moves the well by more than those figures before the loop restores it.
+- **Refresh.** The refresh bench pulls the held well 41 to 46 mV low while EN is low and then raises EN; the well is back within 5 mV of its settled value 1.95 us after EN at tt, 2.75 us at ss_cold, 1.43 us at ff_hot, 1.10 us at sf and 1.26 us at fs (refresh_time, extracted). Hold EN high for at least 3 us for each refresh. The refresh_dip figures are for that pulled well; a refresh of a well near its settled value moves it by more before the loop restores it.
 - **Longest EN low.** The hold bench gives the time to 20 mV of droop after EN falls, with the bench array on 50 pF: more than 101 us at tt, ss_cold and sf, 19.9 us at ff_hot, 14.2 us at fs, and 0.21 us at fs, 1.98 V, 85 C. Scale it by C_well / I_leak for your array (Operating conditions), and size the refresh interval from the worst die and temperature that your product must serve.
 - **fs at 1.98 V and 85 C.** The well rails at VLIM and droops 133 mV in 10 us, so no useful hold exists there: keep EN high while the die may sit at that condition.
 - **Supply.** The generator needs VDD above 1.62 V. On a rising supply bias_ok rises at 1.46 to 1.55 V (startup bench). A dip of VDD to 1.44 V, as the supply_step bench makes at ss_cold, drops bias_ok and stops the generator; no bench measures what follows, so after such a dip take EN low and high again for a full wake-up.
@@ -390,7 +390,7 @@ Each figure is from ``signoff run signoff/pulley_bias.toml`` (extracted) unless 
      - 3843
      - 3000
 
-The vlim row holds for nominal devices: device mismatch moves VLIM, so on some dies the well rails above 0.40 V. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperature) and 0.195 and 0.200 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The supply step falls 0.18 V in 10 ns, stays low for 2 us and recovers in 10 ns, with the array's supply moving with VDD; the rows are judged at tt and ff_hot, where the well regulates.
+Device mismatch moves VLIM, so on some dies the well rails above 0.40 V. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C (balance_temperature) and 0.195 and 0.200 V at 1.62 and 1.98 V (balance_supply), against 0.17 to 0.23 V. The supply step falls 0.18 V in 10 ns, stays low for 2 us and recovers in 10 ns, with the array's supply moving with VDD; the rows are judged at tt and ff_hot, where the well regulates.
 
 .. image:: balance_temperature.png
 

@@ -55,7 +55,7 @@ pb_ota, pb_det and pb_hold are drawn by `layout/draw.py` and signed off on their
 | Model error against the core (%) | 8.5 | 4.8 | -4.6 | 0 | -17.2 | 15 | model |
 | Fitted well pole (kHz), model fit | 3798 | 3017 | 4631 | 3746 | 3843 | 3000 | model |
 
-The refresh bench pulls the held well 41 to 46 mV low while EN is low, so every refresh has something to restore, and the refresh dips are for such a well. A refresh of a well near its settled value moves the well by more than those figures before the loop restores it, because the preset brings OUT near the held well only within the follower's offset. The hold bench runs for 101 us after EN falls, and the hold rows at corners other than ff_hot come from the stretch row hold_every_corner. The model's error is taken against the core's wake-up under the same bench, and against 1 us where the core's wake-up is shorter; at sf both are 0, because the well never leaves its band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C and 0.195 and 0.200 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs it stops at 0.383 V, just below VLIM, each on the side that reduces the skew.
+The refresh bench pulls the held well 41 to 46 mV low while EN is low, so every refresh has something to restore. A refresh of a well near its settled value moves it by more than the refresh dips before the loop restores it, because the preset brings OUT near the held well only within the follower's offset. The hold bench runs for 101 us after EN falls, and the hold rows at corners other than ff_hot come from the stretch row hold_every_corner. The model's error is taken against the core's wake-up under the same bench, and against 1 us where the core's wake-up is shorter; at sf both are 0, because the well never leaves its band. The balance windows are 0.175 to 0.225 V at tt, 0.05 to 0.33 V at ss_cold and 0.05 to 0.23 V at ff_hot. At tt the nominal balance is 0.190 and 0.203 V at 0 and 85 C and 0.195 and 0.200 V at 1.62 and 1.98 V, against 0.17 to 0.23 V. At sf the well rails at 0 V and at fs just below VLIM, each on the side that reduces the skew.
 
 signoff's own table marks every row "on the schematic" while any cell of the configuration is undrawn. Its note names the four cells that are simulated from their schematics, and the run folder holds the extracted netlists of the other three.
 
